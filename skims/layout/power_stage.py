@@ -1,0 +1,433 @@
+"""Place, ring and wire the power stage from the generated finger units."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from skims.layout.geometry import LABELS, LAYERS, Rect, centred, cut_array, nm, ring, via_cuts
+
+# two-finger units overlap on their shared source column
+COLUMN = 790
+UNIT_PITCH = 2 * COLUMN
+ISLAND_GAP = 500
+UNIT2_HALF = 935
+UNIT1_HALF = 540
+
+# vertical plan of a row, from its centre
+PAD_LOW, PAD_HIGH = 160, 390
+BUS_LOW, BUS_HIGH = 660, 1060
+ROW_SPACE = 400
+BAND_INNER = 800
+BAND_EDGE = 150
+COM_BAND = 500
+
+# straps
+STRIPE_WIDTH = 2500
+STRIPE_SPACE = 500
+KELVIN_WIDTH = 800
+BUS_HEIGHT = 6000
+BUS_GAP = 600
+RING_TAP = 600
+NWELL_WIDTH = 2000
+TAP_STRIP = 720
+
+# estimated electromigration limits, mA per um of width, for sizing only
+DENSITY_MA_PER_UM = {"met1": 0.65, "met2": 0.65, "met3": 1.5, "met4": 1.5}
+
+
+@dataclass
+class Finger:
+    """One gate finger: the nets of its left column, gate and right column."""
+    left: str
+    gate: str
+    right: str
+    device: str
+
+
+@dataclass
+class Plan:
+    shapes: dict = field(default_factory=dict)
+    labels: list = field(default_factory=list)
+    units: list = field(default_factory=list)
+    fingers: list = field(default_factory=list)
+    report: dict = field(default_factory=dict)
+    bands: dict = field(default_factory=dict)
+
+    def add(self, layer, rect):
+        self.shapes.setdefault(layer, []).append(rect)
+
+    def add_cuts(self, kind, area, margin_x=None, margin_y=None):
+        if margin_x is None:
+            cuts = via_cuts(kind, area)
+        else:
+            from skims.layout.geometry import CUTS
+            cut, spacing, _, _ = CUTS[kind]
+            cuts = cut_array_xy(area, cut, spacing, margin_x, margin_y)
+        if not cuts:
+            raise ValueError(f"no {kind} cut fits in {area}")
+        for cut in cuts:
+            self.add(kind, cut)
+        return cuts
+
+
+def cut_array_xy(area, cut, spacing, margin_x, margin_y):
+    """Cuts with separate margins across and along a narrow strip."""
+    inner = Rect(area.left + margin_x - margin_y, area.bottom, area.right - margin_x + margin_y, area.top)
+    return cut_array(inner, cut, spacing, margin_y)
+
+
+def row_sequence(units_per_device, first):
+    """Unit names of one plain row, alternating the two main devices."""
+    order = ["MA", "MB"] if first == "MA" else ["MB", "MA"]
+    return [order[i % 2] for i in range(2 * units_per_device)]
+
+
+def strip_fingers(sequence):
+    """Fingers of a continuous strip: each unit is source, gate, drain, gate, source."""
+    nets = {"MA": ("A", "GA"), "MB": ("B", "GB")}
+    fingers = []
+    for name in sequence:
+        drain, gate = nets[name]
+        fingers.append(Finger("COM", gate, drain, name))
+        fingers.append(Finger(drain, gate, "COM", name))
+    return fingers
+
+
+def build(params, unit_folder, output):
+    """Assemble the power stage and write its GDS; return the plan for reports and tests."""
+    width = nm(params.finger_width_um)
+    half = width // 2
+    rows = params.rows
+    units = params.main_fingers // (2 * rows)
+    sense_row = rows // 2
+    pitch = 2 * (half + BUS_HIGH) + ROW_SPACE
+
+    plan = Plan()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(params.cell)
+    cells = {}
+    for kind in ("unit2", "unit1"):
+        path = Path(unit_folder) / f"{params.cell}_{kind}.gds"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}: run the Magic unit script first")
+        layout.read(str(path))
+        cells[kind] = layout.cell(f"{params.cell}_{kind}")
+        box = cells[kind].bbox()
+        expected = UNIT2_HALF if kind == "unit2" else UNIT1_HALF
+        if box.top != half + 460 or box.bottom != -half - 460:
+            raise ValueError(f"{path}: unit height {box.height()} nm does not fit a {width} nm finger")
+        diff = cells[kind].bbox_per_layer(layout.layer(*LAYERS["diff"]))
+        if diff.right != expected:
+            raise ValueError(f"{path}: diffusion half width {diff.right} nm, expected {expected}")
+
+    # rows and their fingers
+    rows_plan = []
+    for row in range(rows):
+        y = row * pitch
+        first = "MA" if row % 2 == 0 else "MB"
+        if row == sense_row:
+            left_units = row_sequence(units // 2, first) if units % 2 == 0 else row_sequence(units, first)[:units]
+            right_units = row_sequence(units - len(left_units) // 2, first)[: 2 * units - len(left_units)]
+            items = place_sense_row(left_units, right_units, y)
+        else:
+            sequence = row_sequence(units, first)
+            start = -((len(sequence) - 1) * UNIT_PITCH) // 2
+            items = [("unit2", start + i * UNIT_PITCH, y, name) for i, name in enumerate(sequence)]
+        rows_plan.append((y, items))
+
+    for y, items in rows_plan:
+        for kind, x, row_y, name in items:
+            top.insert(db.CellInstArray(cells[kind].cell_index(), db.Trans(x, row_y)))
+            plan.units.append((kind, x, row_y, name))
+
+    left_edge = min(x - (UNIT2_HALF if k == "unit2" else UNIT1_HALF) for _, items in rows_plan for k, x, _, _ in items)
+    right_edge = max(x + (UNIT2_HALF if k == "unit2" else UNIT1_HALF) for _, items in rows_plan for k, x, _, _ in items)
+
+    kelvin = {}
+    for row, (y, items) in enumerate(rows_plan):
+        wire_row(plan, items, y, half, left_edge, right_edge, row == sense_row, kelvin)
+
+    top_row_y = rows_plan[-1][0]
+    bottom_row_y = rows_plan[0][0]
+    wire_sides(plan, rows_plan, half, left_edge, right_edge)
+    wire_straps(plan, rows_plan, half, left_edge, right_edge, kelvin, sense_row, params)
+
+    # implants and marker over every row
+    for y, items in rows_plan:
+        lo = min(x - (UNIT2_HALF if k == "unit2" else UNIT1_HALF) for k, x, _, _ in items)
+        hi = max(x + (UNIT2_HALF if k == "unit2" else UNIT1_HALF) for k, x, _, _ in items)
+        plan.add("nsdm", Rect(lo - 125, y - half - 125, hi + 125, y + half + 125))
+        plan.add("hvntm", Rect(lo - 185, y - half - 185, hi + 185, y + half + 185))
+
+    guard = draw_rings(plan)
+
+    # substrate taps between rows, merged into the guard ring at both ends
+    for (y, _), (next_y, _) in zip(rows_plan, rows_plan[1:]):
+        middle = (y + next_y) // 2
+        middle -= middle % 10
+        strip = Rect(guard.left, middle - TAP_STRIP // 2, guard.right, middle + TAP_STRIP // 2)
+        plan.add("tap", strip)
+        plan.add("psdm", strip.grow(125))
+        plan.add("li", strip)
+        plan.add_cuts("licon", Rect(guard.left + RING_TAP + 300, strip.bottom, guard.right - RING_TAP - 300, strip.top))
+
+    # COM reaches the guard ring on M2 from both side lines
+    for y, _ in rows_plan:
+        for x0, x1 in ((guard.left, left_edge - 500), (right_edge + 500, guard.right)):
+            tie = Rect(x0, y - COM_BAND, x1, y + COM_BAND)
+            plan.add("met2", tie)
+            side = Rect(x0, tie.bottom, x0 + RING_TAP, tie.top) if x0 == guard.left else Rect(x1 - RING_TAP, tie.bottom, x1, tie.top)
+            plan.add_cuts("via1", side)
+
+    for layer, rects in plan.shapes.items():
+        index = layout.layer(*LAYERS[layer])
+        shapes = top.shapes(index)
+        for rect in rects:
+            shapes.insert(db.Box(rect.left, rect.bottom, rect.right, rect.top))
+    for text, metal, x, y in plan.labels:
+        label_layer, pin_layer = LABELS[metal]
+        top.shapes(layout.layer(*label_layer)).insert(db.Text(text, db.Trans(x, y)))
+        top.shapes(layout.layer(*pin_layer)).insert(db.Box(x - 250, y - 250, x + 250, y + 250))
+
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    plan.report["rows"] = rows
+    plan.report["row_pitch_um"] = pitch / 1000
+    plan.report["bottom_row_um"] = bottom_row_y / 1000
+    plan.report["top_row_um"] = top_row_y / 1000
+    return plan
+
+
+def place_sense_row(left_units, right_units, y):
+    """Main units, then dummy, SA, dummy, dummy, SB, dummy, then main units."""
+    group = ["DA", "SA", "DA", "DB", "SB", "DB"]
+    start = 0
+    left_span = (len(left_units) - 1) * UNIT_PITCH
+    items = [("unit2", start + i * UNIT_PITCH, y, name) for i, name in enumerate(left_units)]
+    x = start + left_span + UNIT2_HALF + ISLAND_GAP + UNIT1_HALF
+    for name in group:
+        items.append(("unit1", x, y, name))
+        x += 2 * UNIT1_HALF + ISLAND_GAP
+    x += -(2 * UNIT1_HALF + ISLAND_GAP) + UNIT1_HALF + ISLAND_GAP + UNIT2_HALF
+    items += [("unit2", x + i * UNIT_PITCH, y, name) for i, name in enumerate(right_units)]
+    shift = (items[0][1] + items[-1][1]) // 2
+    shift -= shift % 10
+    return [(kind, x - shift, row_y, name) for kind, x, row_y, name in items]
+
+
+def unit_columns(kind, x, name):
+    """Column positions and their nets for one placed unit."""
+    if kind == "unit2":
+        drain = "A" if name == "MA" else "B"
+        return [(x - COLUMN, "COM"), (x, drain), (x + COLUMN, "COM")]
+    if name in ("DA", "DB"):
+        return [(x - COLUMN // 2, "COM"), (x + COLUMN // 2, "COM")]
+    sensed = {"SA": ("XA", "A"), "SB": ("XB", "B")}[name]
+    return [(x - COLUMN // 2, sensed[0]), (x + COLUMN // 2, sensed[1])]
+
+
+def unit_gates(kind, x, name):
+    """Finger centres and gate nets of one placed unit."""
+    gate = {"MA": "GA", "MB": "GB", "SA": "GA", "SB": "GB", "DA": "COM", "DB": "COM"}[name]
+    if kind == "unit2":
+        return [(x - COLUMN // 2, gate), (x + COLUMN // 2, gate)]
+    return [(x, gate)]
+
+
+def band(net, y, half):
+    if net == "A":
+        return Rect(0, y + BAND_INNER, 0, y + half - BAND_EDGE)
+    if net == "B":
+        return Rect(0, y - half + BAND_EDGE, 0, y - BAND_INNER)
+    return Rect(0, y - COM_BAND, 0, y + COM_BAND)
+
+
+def wire_row(plan, items, y, half, left_edge, right_edge, is_sense_row, kelvin):
+    """Gate stubs and buses, column vias and the M2 bands of one row."""
+    columns = {}
+    for kind, x, _, name in items:
+        for cx, net in unit_columns(kind, x, name):
+            columns.setdefault(cx, net)
+            if columns[cx] != net:
+                raise ValueError(f"column at {cx} nm is both {columns[cx]} and {net}")
+        for fx, gate in unit_gates(kind, x, name):
+            plan.fingers.append((fx, y, gate, name))
+            if gate == "GA":
+                plan.add("met1", Rect(fx - 230, y + half + PAD_LOW, fx + 230, y + half + BUS_LOW))
+            elif gate == "GB":
+                plan.add("met1", Rect(fx - 230, y - half - BUS_LOW, fx + 230, y - half - PAD_LOW))
+            else:
+                # a dummy's gate pad joins both of its columns
+                plan.add("met1", Rect(x - 510, y + half - 200, x + 510, y + half + PAD_HIGH))
+
+    row_left = min(columns) - 700
+    row_right = max(columns) + 700
+    plan.add("met1", Rect(left_edge - 2900, y + half + BUS_LOW, row_right, y + half + BUS_HIGH))
+    plan.add("met1", Rect(row_left, y - half - BUS_HIGH, right_edge + 2900, y - half - BUS_LOW))
+
+    for cx, net in sorted(columns.items()):
+        strip = band(net if net in ("A", "B") else "COM", y, half)
+        patch = Rect(cx - 150, strip.bottom, cx + 150, strip.top)
+        plan.add("met1", patch)
+        plan.add_cuts("via1", patch, margin_x=75, margin_y=85)
+
+    # M2 bands, the COM band cut around the sense nodes
+    xs = sorted(columns)
+    for net in ("A", "B"):
+        strip = band(net, y, half)
+        strap = Rect(xs[0] - 250, strip.bottom, xs[-1] + 250, strip.top)
+        plan.add("met2", strap)
+        plan.bands[(net, y)] = strap
+    strip = band("COM", y, half)
+    pieces = []
+    current = None
+    for cx in xs:
+        net = columns[cx]
+        if net in ("A", "B"):
+            continue
+        if current is None or current[0] != net:
+            current = [net, cx, cx]
+            pieces.append(current)
+        else:
+            current[2] = cx
+    for index, (net, lo, hi) in enumerate(pieces):
+        left = lo - 160
+        right = hi + 160
+        if index == 0:
+            left = left_edge - 1500
+        if index == len(pieces) - 1:
+            right = right_edge + 1500
+        if net in ("XA", "XB"):
+            right = max(right, lo + 1120)
+        plan.add("met2", Rect(left, strip.bottom, right, strip.top))
+        if is_sense_row and index not in (0, len(pieces) - 1):
+            kelvin[net if net != "COM" else "COM"] = Rect(left, strip.bottom, right, strip.top)
+    if is_sense_row and set(kelvin) != {"XA", "XB", "COM"}:
+        raise ValueError(f"sense row gives Kelvin pieces {sorted(kelvin)}")
+
+
+def wire_sides(plan, rows_plan, half, left_edge, right_edge):
+    """COM lines on M2 beside the array, and the gate lines on M3 beyond them."""
+    bottom = rows_plan[0][0] - half - BUS_HIGH
+    top = rows_plan[-1][0] + half + BUS_HIGH
+    for x0, x1 in ((left_edge - 1500, left_edge - 500), (right_edge + 500, right_edge + 1500)):
+        plan.add("met2", Rect(x0, bottom, x1, top))
+    for gate, x0, x1 in (("GA", left_edge - 2900, left_edge - 2100), ("GB", right_edge + 2100, right_edge + 2900)):
+        plan.add("met3", Rect(x0, bottom - 2000, x1, top + 2000))
+        plan.report.setdefault("gate_lines", {})[gate] = (x0, x1)
+        for y, _ in rows_plan:
+            if gate == "GA":
+                stack = Rect(x0, y + half + BUS_LOW - 60, x1, y + half + BUS_HIGH + 60)
+            else:
+                stack = Rect(x0, y - half - BUS_HIGH - 60, x1, y - half - BUS_LOW + 60)
+            plan.add("met1", stack)
+            plan.add("met2", stack)
+            plan.add_cuts("via1", stack)
+            plan.add_cuts("via2", stack)
+        label_y = top + 1500 if gate == "GA" else bottom - 1500
+        plan.labels.append((gate, "met3", (x0 + x1) // 2, label_y))
+
+
+def wire_straps(plan, rows_plan, half, left_edge, right_edge, kelvin, sense_row, params):
+    """M3 and M4 stripes to the A and B buses, and the Kelvin lines."""
+    bottom_y = rows_plan[0][0]
+    top_y = rows_plan[-1][0]
+    bus_b = Rect(left_edge, bottom_y - half - BUS_HIGH - BUS_GAP - BUS_HEIGHT, right_edge, bottom_y - half - BUS_HIGH - BUS_GAP)
+    bus_a = Rect(left_edge, top_y + half + BUS_HIGH + BUS_GAP, right_edge, top_y + half + BUS_HIGH + BUS_GAP + BUS_HEIGHT)
+    plan.add("met4", bus_a)
+    plan.add("met4", bus_b)
+    plan.labels.append(("A", "met4", (bus_a.left + bus_a.right) // 2, (bus_a.bottom + bus_a.top) // 2))
+    plan.labels.append(("B", "met4", (bus_b.left + bus_b.right) // 2, (bus_b.bottom + bus_b.top) // 2))
+
+    # Kelvin lines up from the sense row, clear of the stripes
+    sense_y = rows_plan[sense_row][0]
+    lines = {}
+    for net in ("XA", "COM", "XB"):
+        piece = kelvin[net]
+        centre = (piece.left + piece.right) // 2
+        centre -= centre % 10
+        line = Rect(centre - KELVIN_WIDTH // 2, sense_y - COM_BAND, centre + KELVIN_WIDTH // 2, bus_a.top + 3000)
+        lines[net] = line
+        plan.add("met3", line)
+        plan.add_cuts("via2", Rect(line.left, piece.bottom, line.right, piece.top))
+        plan.labels.append((net, "met3", centre, bus_a.top + 2500))
+    # the COM line joins the COM bands of the rows it crosses
+    for row, (y, _) in enumerate(rows_plan):
+        if row > sense_row:
+            line = lines["COM"]
+            plan.add_cuts("via2", Rect(line.left, y - COM_BAND, line.right, y + COM_BAND))
+    channel = (min(l.left for l in lines.values()) - STRIPE_SPACE, max(l.right for l in lines.values()) + STRIPE_SPACE)
+
+    stripes = []
+    x = left_edge
+    while x + STRIPE_WIDTH <= right_edge:
+        if x + STRIPE_WIDTH > channel[0] and x < channel[1]:
+            x = channel[1]
+            continue
+        stripes.append(x)
+        x += STRIPE_WIDTH + STRIPE_SPACE
+    widths = {"A": 0, "B": 0}
+    for index, x in enumerate(stripes):
+        net = "A" if index % 2 == 0 else "B"
+        if net == "A":
+            stripe = Rect(x, bottom_y + BAND_INNER, x + STRIPE_WIDTH, bus_a.top)
+        else:
+            stripe = Rect(x, bus_b.bottom, x + STRIPE_WIDTH, top_y - BAND_INNER)
+        widths[net] += STRIPE_WIDTH
+        plan.add("met3", stripe)
+        plan.add("met4", stripe)
+        plan.add_cuts("via3", stripe)
+        for y, _ in rows_plan:
+            strap = plan.bands[(net, y)]
+            left = max(stripe.left, strap.left)
+            right = min(stripe.right, strap.right)
+            if right - left >= 600:
+                plan.add_cuts("via2", Rect(left, strap.bottom, right, strap.top))
+
+    peak = params.strap_peak_ma
+    continuous = params.strap_continuous_ma
+    for net, total in widths.items():
+        if total == 0:
+            raise ValueError(f"no {net} stripe fits beside the Kelvin channel")
+        per_layer = total / 1000
+        plan.report[f"stripes_{net}_um"] = per_layer
+        plan.report[f"peak_{net}_ma_per_um"] = peak / (2 * per_layer)
+        plan.report[f"continuous_{net}_ma_per_um"] = continuous / (2 * per_layer)
+    plan.report["bus_a"] = bus_a
+    plan.report["bus_b"] = bus_b
+
+
+def draw_rings(plan):
+    """p+ guard ring on COM and the n-well collector ring on VDDG, with the HV marker."""
+    extent = None
+    for layer in ("met1", "met2", "met3", "met4"):
+        for rect in plan.shapes.get(layer, []):
+            extent = rect if extent is None else extent.union(rect)
+    inner = extent.grow(1000)
+
+    guard = inner.grow(RING_TAP)
+    for side in ring(guard, RING_TAP):
+        draw_tap(plan, side, "psdm")
+    plan.report["guard_ring"] = guard
+
+    collector = guard.grow(1000 + NWELL_WIDTH)
+    for side in ring(collector, NWELL_WIDTH):
+        plan.add("nwell", side)
+    tap_ring = collector.grow(-(NWELL_WIDTH - RING_TAP) // 2)
+    for side in ring(tap_ring, RING_TAP):
+        draw_tap(plan, side, "nsdm")
+    plan.labels.append(("VDDG", "met1", (tap_ring.left + tap_ring.right) // 2, tap_ring.top - RING_TAP // 2))
+    plan.report["collector_ring"] = collector
+    plan.add("hvi", collector.grow(1000))
+    return guard
+
+
+def draw_tap(plan, side, implant):
+    plan.add("tap", side)
+    plan.add(implant, side.grow(125))
+    plan.add("li", side)
+    plan.add("met1", side)
+    plan.add_cuts("licon", side)
+    plan.add_cuts("mcon", side)
