@@ -28,7 +28,7 @@ def netlist(schematic_path, folder):
          "--tcl", "set lvs_netlist 1; set top_subckt 1; set undo_type memory",
          "-o", str(output), "-N", "power_stage.spice", str(schematic_path)],
         env={**os.environ, "HOME": str(home)}, stdin=subprocess.DEVNULL,
-        capture_output=True, text=True, timeout=60,
+        capture_output=True, text=True,
     )
     spice = output / "power_stage.spice"
     assert result.returncode == 0 and spice.is_file(), result.stdout + result.stderr

@@ -99,13 +99,16 @@ def centred(x, y, width, height):
     return Rect(x - width // 2, y - height // 2, x + width // 2, y + height // 2)
 
 
-def cut_array(area, cut, spacing, margin):
+def cut_array(area, cut, spacing, margin, margin_y=None):
     """Cuts filling an area, each at least margin inside it, the array centred.
 
-    Returns an empty list where not even one cut fits.
+    A narrow strip that continues beyond the area can take a smaller margin
+    across it (margin) than along it (margin_y). Returns an empty list where
+    not even one cut fits.
     """
+    margin_y = margin if margin_y is None else margin_y
     usable_x = area.width - 2 * margin
-    usable_y = area.height - 2 * margin
+    usable_y = area.height - 2 * margin_y
     if usable_x < cut or usable_y < cut:
         return []
     count_x = 1 + (usable_x - cut) // (cut + spacing)
@@ -119,10 +122,13 @@ def cut_array(area, cut, spacing, margin):
             for i in range(count_x) for j in range(count_y)]
 
 
-def via_cuts(kind, area):
+def via_cuts(kind, area, margin_x=None, margin_y=None):
     """Cuts of one kind inside the overlap area of the two layers it joins."""
     cut, spacing, below, above = CUTS[kind]
-    return cut_array(area, cut, spacing, max(below, above))
+    margin = max(below, above)
+    return cut_array(area, cut, spacing,
+                     margin if margin_x is None else margin_x,
+                     margin if margin_y is None else margin_y)
 
 
 def ring(outer, width):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from skims.layout.geometry import LABELS, LAYERS, Rect, centred, cut_array, nm, ring, via_cuts
+from skims.layout.geometry import LABELS, LAYERS, Rect, nm, ring, via_cuts
 
 # two-finger units overlap on their shared source column
 COLUMN = 790
@@ -37,15 +37,6 @@ DENSITY_MA_PER_UM = {"met1": 0.65, "met2": 0.65, "met3": 1.5, "met4": 1.5}
 
 
 @dataclass
-class Finger:
-    """One gate finger: the nets of its left column, gate and right column."""
-    left: str
-    gate: str
-    right: str
-    device: str
-
-
-@dataclass
 class Plan:
     shapes: dict = field(default_factory=dict)
     labels: list = field(default_factory=list)
@@ -58,23 +49,12 @@ class Plan:
         self.shapes.setdefault(layer, []).append(rect)
 
     def add_cuts(self, kind, area, margin_x=None, margin_y=None):
-        if margin_x is None:
-            cuts = via_cuts(kind, area)
-        else:
-            from skims.layout.geometry import CUTS
-            cut, spacing, _, _ = CUTS[kind]
-            cuts = cut_array_xy(area, cut, spacing, margin_x, margin_y)
+        cuts = via_cuts(kind, area, margin_x, margin_y)
         if not cuts:
             raise ValueError(f"no {kind} cut fits in {area}")
         for cut in cuts:
             self.add(kind, cut)
         return cuts
-
-
-def cut_array_xy(area, cut, spacing, margin_x, margin_y):
-    """Cuts with separate margins across and along a narrow strip."""
-    inner = Rect(area.left + margin_x - margin_y, area.bottom, area.right - margin_x + margin_y, area.top)
-    return cut_array(inner, cut, spacing, margin_y)
 
 
 def row_sequence(units_per_device, first):
@@ -83,19 +63,11 @@ def row_sequence(units_per_device, first):
     return [order[i % 2] for i in range(2 * units_per_device)]
 
 
-def strip_fingers(sequence):
-    """Fingers of a continuous strip: each unit is source, gate, drain, gate, source."""
-    nets = {"MA": ("A", "GA"), "MB": ("B", "GB")}
-    fingers = []
-    for name in sequence:
-        drain, gate = nets[name]
-        fingers.append(Finger("COM", gate, drain, name))
-        fingers.append(Finger(drain, gate, "COM", name))
-    return fingers
-
-
 def build(params, unit_folder, output):
     """Assemble the power stage and write its GDS; return the plan for reports and tests."""
+    if params.sense_fingers != 1 or params.dummy_fingers != 2:
+        raise ValueError("the layout draws one sense finger with a dummy on each side, "
+                         f"not {params.sense_fingers} and {params.dummy_fingers}")
     width = nm(params.finger_width_um)
     half = width // 2
     rows = params.rows
@@ -126,13 +98,10 @@ def build(params, unit_folder, output):
     rows_plan = []
     for row in range(rows):
         y = row * pitch
-        first = "MA" if row % 2 == 0 else "MB"
+        sequence = row_sequence(units, "MA" if row % 2 == 0 else "MB")
         if row == sense_row:
-            left_units = row_sequence(units // 2, first) if units % 2 == 0 else row_sequence(units, first)[:units]
-            right_units = row_sequence(units - len(left_units) // 2, first)[: 2 * units - len(left_units)]
-            items = place_sense_row(left_units, right_units, y)
+            items = place_sense_row(sequence[:units], sequence[units:], y)
         else:
-            sequence = row_sequence(units, first)
             start = -((len(sequence) - 1) * UNIT_PITCH) // 2
             items = [("unit2", start + i * UNIT_PITCH, y, name) for i, name in enumerate(sequence)]
         rows_plan.append((y, items))
@@ -142,8 +111,7 @@ def build(params, unit_folder, output):
             top.insert(db.CellInstArray(cells[kind].cell_index(), db.Trans(x, row_y)))
             plan.units.append((kind, x, row_y, name))
 
-    left_edge = min(x - (UNIT2_HALF if k == "unit2" else UNIT1_HALF) for _, items in rows_plan for k, x, _, _ in items)
-    right_edge = max(x + (UNIT2_HALF if k == "unit2" else UNIT1_HALF) for _, items in rows_plan for k, x, _, _ in items)
+    left_edge, right_edge = diffusion_extent([item for _, items in rows_plan for item in items])
 
     kelvin = {}
     for row, (y, items) in enumerate(rows_plan):
@@ -156,8 +124,7 @@ def build(params, unit_folder, output):
 
     # implants and marker over every row
     for y, items in rows_plan:
-        lo = min(x - (UNIT2_HALF if k == "unit2" else UNIT1_HALF) for k, x, _, _ in items)
-        hi = max(x + (UNIT2_HALF if k == "unit2" else UNIT1_HALF) for k, x, _, _ in items)
+        lo, hi = diffusion_extent(items)
         plan.add("nsdm", Rect(lo - 125, y - half - 125, hi + 125, y + half + 125))
         plan.add("hvntm", Rect(lo - 185, y - half - 185, hi + 185, y + half + 185))
 
@@ -198,6 +165,13 @@ def build(params, unit_folder, output):
     plan.report["bottom_row_um"] = bottom_row_y / 1000
     plan.report["top_row_um"] = top_row_y / 1000
     return plan
+
+
+def diffusion_extent(items):
+    """Leftmost and rightmost diffusion edge of placed units."""
+    halves = {"unit2": UNIT2_HALF, "unit1": UNIT1_HALF}
+    return (min(x - halves[kind] for kind, x, _, _ in items),
+            max(x + halves[kind] for kind, x, _, _ in items))
 
 
 def place_sense_row(left_units, right_units, y):
@@ -395,6 +369,7 @@ def wire_straps(plan, rows_plan, half, left_edge, right_edge, kelvin, sense_row,
         plan.report[f"stripes_{net}_um"] = per_layer
         plan.report[f"peak_{net}_ma_per_um"] = peak / (2 * per_layer)
         plan.report[f"continuous_{net}_ma_per_um"] = continuous / (2 * per_layer)
+    plan.report["stripe_estimate_ma_per_um"] = min(DENSITY_MA_PER_UM["met3"], DENSITY_MA_PER_UM["met4"])
     plan.report["bus_a"] = bus_a
     plan.report["bus_b"] = bus_b
 

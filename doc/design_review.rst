@@ -1,0 +1,99 @@
+Design review
+=============
+
+This table keeps the faults found in the limiter plan before design work started. Each row gives the case that breaks the plan with its numbers, how severe it is, what we changed (or why nothing was changed), and the bench row or run that covers it. Coverage marked (planned) does not exist yet. At this step the ``power_stage`` cell and the ``stage`` bench with its internal rows are built, and every other bench and cell is still to come. The limits quoted are the specification's.
+
+First review of the plan
+------------------------
+
+The plan was given to reviewers who had no part in it, together with the requirements and the specification. They worked ordinary operation, limits and mode changes, and the budgets, using small ngspice runs with behavioural amplifiers and real MA and MB devices. The findings are those of "Design review of the plan", restated here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With one gate shared by MA and MB, the sensed device drops 0.30 V to 0.49 V at the limit. At ff, 125 C and 23.5 mA, B sits 0.49 V below COM, so the drain junction of MB conducts 1.6 mA that the sense device never sees, and the limit reads 25.1 mA.
+     - high
+     - Separate gates GA and GB, with one loop per direction that pulls down only the device that saturates. The sensed device keeps VDDG on its gate and drops 53 mV to 93 mV at 22 mA with 800 um. An n-well collector ring on VDDG surrounds the power array.
+     - ``power_stage`` cell (built). ``stage`` bench, ``internal_ron_ab_ohm`` and ``internal_ron_ba_ohm`` after extraction (built). ``step`` bench, dip of A or B below COM at every corner (planned). Limit rows after extraction (planned).
+   * - 2
+     - With 10 mH the current can only rise as the load allows. At ff_hot with Rset 15 % low, a nominal of 20 mA becomes 23.5 mA, and even a perfect loop enters the 5 % band at 20.0 us. Any limit above 22.2 mA to 23.1 mA (depending on Ron) passes the limit rows and fails settling.
+     - high
+     - The highest limit at any corner or sample is budgeted at 22.5 mA, with the nominal near 19.2 mA and about ±3 % left for everything except Rset. The sizing checks entry into the band by 18 us at every corner. Case 3 of the second review shows that this budget does not close.
+     - Sizing prediction of ``settle_l`` at every corner (planned). ``step_l`` bench, settling rows at six corners and 40 samples (planned).
+   * - 3
+     - With 10 mH the loop rings. MA at 6.6 V has only 32 Ohm to 53 Ohm of output resistance (impact ionisation), so the load puts a pole near 1.5 kHz inside the loop. An integrating loop rang with a 54 us period and was still 0.1 mA off after 336 us. The loop gain also scales with ro/(ro + RL), so it is not independent of the load.
+     - high
+     - Each loop gets a zero from cap_mim_m3_1 in series with a resistor, sized with ro at 6.6 V and 20 mA at every corner (about 300 V/A of proportional gain). The comparison node is clamped just below its trip point, and each error amplifier has a 1 mA pull-down that acts only during take-over.
+     - ``step_l`` bench at six corners on the schematic before layout, then the settling rows after extraction (planned).
+   * - 4
+     - The pass device has its drain at COM and its 1/k copy about 0.9 V higher. The copy is 14 % to 19 % strong at L 0.5 um, 3 % at 1 um, and 7 % to 12 % at ff, 125 C for 2 um, which puts ff_hot at 24.6 mA to 25.4 mA.
+     - high
+     - The pass device and its copies are cascoded or at least 4 um long. The sizing predicts the copy error at each corner, and only its corner-independent part may be folded into k.
+     - Sizing prediction against the limit rows at every corner (planned).
+   * - 5
+     - A ramp from 3.3 V to 2.3 V can miss a threshold moved by the 15 % divider fault, and a missing crossing voided the run instead of failing the row. The direction of the move was not fixed either.
+     - medium
+     - The ramp runs from 3.6 V to 1.8 V and back. The fault raises the tap ratio by 15 %, which puts the falling threshold near 2.3 V, inside the ramp.
+     - ``uvlo_divider_moved`` fault, which must fail ``uvlo_fall_v`` with ``fall_v`` printed (planned).
+   * - 6
+     - Targets of 2.70 V falling and 2.85 V rising left 100 mV below the 2.95 V rising limit. The bandgap amplifier offset reaches the thresholds about 25 times larger, so a 10/2 um input pair (2.8 mV sigma) gives 71 mV of threshold sigma, and 40 samples fail ``uvlo_rise_v_mc`` with 96 % probability.
+     - medium
+     - Targets are 2.68 V falling and 2.82 V rising. The threshold sigma is budgeted at 30 mV, which needs an amplifier offset sigma under about 1 mV (input devices of about 150 um2, or a larger pnp ratio). The comparator offset times 2.3 and the divider mismatch go into the same sum.
+     - ``uvlo`` rows at six corners and 40 samples, and the sizing's UVLO prediction against them (planned).
+   * - 7
+     - 1 V into 5 Ohm asks for about 70 mA, above every limit, so the switch regulates and the bench reads about 28 Ohm as Ron.
+     - medium
+     - The point is taken with SET tied to VDDG to release the limit, and printed only when both gates are within 50 mV of VDDG. Ron at 1 mA stays the binding figure. Case 1 of the second review shows that the planned reference does not release the limit.
+     - ``ron`` bench (planned).
+   * - 8
+     - A sense amplifier offset holds XA or XB at COM + Vos, so at zero load the pass device sources Vos/(N Ron) through the sense device. With N = 100 and 3 mV sigma, the worst of 40 samples draws about 30 uA, the whole margin of the quiescent budget.
+     - medium
+     - The term is carried in the quiescent budget, with N of several hundred and an offset sigma under 1 mV. The built power stage has N = 100, so each path draws about 3.6 uA per mV of offset at tt, and the offset of AA and AB must be sized against the budget.
+     - ``quiescent`` bench, ``iq_ua`` and ``iq_ua_mc`` (planned).
+   * - 9
+     - About 250 bench runs each spend about 5 s loading the kit's models. On 2 cores the simulations alone approach the 60 minute CI limit, and the time per run was only estimated.
+     - medium
+     - The steps that do not simulate get 15 minutes of their own. The first extraction times one ``step`` and one ``uvlo`` run and records them. Every bench has a minutes bound, and the ``uvlo`` bench runs on the ``uvlo`` cell alone.
+     - CI time of the first whole run on the extracted limiter (planned).
+   * - 10
+     - A 15 uA output stage slews a 1.3 pF gate by 2.3 V in about 0.3 us, so the resistive step peaks near 130 mA, 6.5 times the limit.
+     - low
+     - The take-over pull-down of finding 3. If that is not enough, the peak rows stand as unmet stretch rows with the reason.
+     - ``step`` bench, ``peak_ab_ratio`` and ``peak_ba_ratio`` (stretch, planned).
+
+Second review
+-------------
+
+A second reviewer read only the plan and the specification and simulated nothing. Each case was then checked with hand arithmetic and small batch ngspice runs on the kit's models, with ideal sources for the amplifiers and for the gate clamps. All three cases hold, with the numbers below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Tying SET to VDDG saturates the limit instead of releasing it. AR drives the gate of MR to the rail, and Rset settles at VDDG less the VSG of the pfet diode and the drop of MR. With a 5 uA reference (200 kOhm) and a 10/1 or 4/4 um pfet diode, Rset reached 1.33 V to 1.96 V, so the limit rose only 1.3 to 1.9 times, to about 22 mA at ss_cold and 44 mA at ff_hot. The drain of MD stayed at 0.8 V to 1.0 V, which the copy reaches easily. 1 V into 5 Ohm asks for 68 mA to 93 mA, so one gate regulates, ``ron_5ohm_ohm`` is not printed, and no row notices.
+     - medium
+     - A detector on SET, tripping within about 0.4 V of VDDG and well above the 1.3 V needed for 25 mA, disables the pull-downs of both error amplifiers so that both gates stay at VDDG. The ``ron`` bench always prints ``ron_5ohm_ohm`` and the larger gate droop from VDDG, and an internal row fails when that droop exceeds 50 mV.
+     - ``ron`` bench with its internal row, and ``sweep`` bench ``knee_v`` (planned).
+   * - 2
+     - Each polarity of the lockout bench only sees the gate of the device that blocks it. With 8 V from A to B, MA blocks alone and COM sits near B, so a GB left at VDDG changes nothing. With 8 V from B to A and GB at VDDG, MB lifts COM until MA conducts through its drain junction and in reverse through its own channel, whose gate is clamped to COM, 1.7 V to 2 V above A. Two 800 um devices passed 109 mA to 115 mA at tt, ff_hot and ss_cold, against the 10 uA row. With both gates clamped the current stays under 2 uA either way.
+     - high
+     - The ``uvlo`` bench applies 8 V in each direction. ``off_ua`` is the larger of the two currents, and ``fall_v``, ``rise_v`` and ``hyst_mv`` come from the direction with less margin to the specification's rows, with both directions also printed for internal rows. A fault patch that removes the GB clamp must fail ``uvlo_off_ua``.
+     - ``uvlo`` bench in both directions, ``uvlo_off_ua``, and an internal fault on the GB clamp (planned).
+   * - 3
+     - The limit budget does not close. The ±300 Ohm/sq corners of res_xhigh_po scale the limit by 0.870 to 1.176, so a nominal of 19.2 mA spans 16.7 mA to 22.6 mA before any other error. With ±3 % more, the 16 mA floor needs a nominal of at least 18.97 mA and the 22.5 mA ceiling allows at most 18.57 mA. The ceiling was rechecked: with 50 Ohm, 10 mH and the source stepped from 0.5 V to 8 V, a perfect loop enters the band of 22.5 mA at 17.2 us to 19.4 us for a switch Ron of 5 Ohm to 15 Ohm. The pair measured 7.1 Ohm at 20 mA at ff_hot, where the limit is highest, and with 1.5 Ohm of metal the 18 us ceiling is 22.5 mA. The plan's own floor of 16.5 mA would leave only ±0.4 % for everything else.
+     - high
+     - The limit at tt is centred at 18.75 mA, and every other corner error together (sense ratio, copy, MCA and MCB against MD, AR offset, extracted Kelvin IR drop) is held to ±1.5 %, which gives 16.06 mA to 22.39 mA. That share is split between the blocks before sizing, and the centre itself has only 18.68 mA to 18.84 mA of room. The floor is the row's 16 mA. The ``stage`` bench allows ±2 % of ratio error at each corner, which is wider than the whole share, so the sizing takes the stage's ratio at each corner and only its spread over corners counts against the share.
+     - ``stage`` bench, ``internal_ratio_ab_pct`` and ``internal_ratio_ba_pct`` after extraction, and their mismatch rows at tt_3v0 (built). Sizing prediction of the limit and of ``settle_l`` at every corner (planned). ``step`` and ``step_l`` limit and settling rows after extraction (planned).
