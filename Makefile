@@ -57,8 +57,6 @@ test:
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory views
 	$(MAKE) --no-print-directory signoff
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
 
 # Copies the locked specification. CI never calls this target.
 lock:

@@ -172,10 +172,10 @@ def test_rings_enclose_the_array(built):
 
 def test_stripe_density_against_hand_calculation(built):
     stage, plan, _ = built
-    # 6 stripes of 2.5 um for each terminal, on M3 and on M4
-    assert plan.report["stripes_A_um"] == pytest.approx(15.0)
-    assert plan.report["peak_A_ma_per_um"] == pytest.approx(stage.strap_peak_ma / 30.0, rel=1e-9)
-    assert plan.report["continuous_B_ma_per_um"] == pytest.approx(stage.strap_continuous_ma / 30.0, rel=1e-9)
+    # 5 stripes of 2.5 um for each terminal, on M3 and on M4: 160 mA over 25 um
+    assert plan.report["stripes_A_um"] == pytest.approx(12.5)
+    assert plan.report["peak_A_ma_per_um"] == pytest.approx(6.4, rel=1e-9)
+    assert plan.report["continuous_B_ma_per_um"] == pytest.approx(0.96, rel=1e-9)
 
 
 def test_units_of_another_width_are_refused(units, tmp_path):

@@ -25,7 +25,7 @@ COM_BAND = 500
 # straps
 STRIPE_WIDTH = 2500
 STRIPE_SPACE = 500
-KELVIN_WIDTH = 800
+KELVIN_WIDTH = {"XA": 2000, "XB": 2000, "COM": 1000}
 BUS_HEIGHT = 6000
 BUS_GAP = 600
 RING_TAP = 600
@@ -322,10 +322,10 @@ def wire_straps(plan, rows_plan, half, left_edge, right_edge, kelvin, sense_row,
         piece = kelvin[net]
         centre = (piece.left + piece.right) // 2
         centre -= centre % 10
-        line = Rect(centre - KELVIN_WIDTH // 2, sense_y - COM_BAND, centre + KELVIN_WIDTH // 2, bus_a.top + 3000)
+        line = Rect(centre - KELVIN_WIDTH[net] // 2, sense_y - COM_BAND, centre + KELVIN_WIDTH[net] // 2, bus_a.top + 3000)
         lines[net] = line
         plan.add("met3", line)
-        plan.add_cuts("via2", Rect(line.left, piece.bottom, line.right, piece.top))
+        plan.add_cuts("via2", Rect(max(line.left, piece.left), piece.bottom, min(line.right, piece.right), piece.top))
         plan.labels.append((net, "met3", centre, bus_a.top + 2500))
     # the COM line joins the COM bands of the rows it crosses
     for row, (y, _) in enumerate(rows_plan):

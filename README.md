@@ -4,6 +4,10 @@ skims is a Python tool that sizes current-limited sense-FET switches on SKY130. 
 
 The tool is proved on two blocks. The first is a bidirectional switch of two common-source nfet_g5v0d10v5 devices that holds its current at a programmed limit. The second is the undervoltage lockout on its floating gate supply. Both are laid out with Magic's device generators and klayout.db and signed off over corners and mismatch.
 
+## Status
+
+The power stage (`power_stage`) is drawn and signed off on its own rows: the pair's on resistance and the sense ratio error after rc extraction, at every corner and over 40 mismatch samples. Its finger sizes come from `design/power_stage.json`, a first cut written by hand. The tables, the sizing, the rest of the limiter and the undervoltage lockout are not built yet. Every row, bench, cell, view and fault of the specification that is still missing stands in `signoff/pending` with its reason.
+
 ## Tools
 
 | Tool | Version | Used for |
@@ -16,7 +20,7 @@ The tool is proved on two blocks. The first is a bidirectional switch of two com
 | OpenVAF | | compiling the Verilog-A model of the switch (not used yet) |
 | `signoff` | | sign-off of the blocks: DRC, LVS, extraction and the specification over corners and mismatch |
 
-`signoff` is installed on the machine and is not part of this repository. The kit is sky130A under `PDK_ROOT` (by default /opt/pdk). The Python packages are numpy, scipy and pandas, with pytest for the tests, all installed from PyPI.
+`signoff` is installed on the machine and is not part of this repository. The kit is sky130A under `PDK_ROOT` (by default /opt/pdk). The Python packages are numpy, scipy, pandas and klayout (for klayout.db), with pytest for the tests, all installed from PyPI.
 
 ## Running
 
@@ -25,7 +29,7 @@ make
 make test
 ```
 
-`make` is the main job. It netlists the committed schematic, builds the layout, writes a fresh copy of the generated views and then runs the sign-off. `make test` runs pytest first, then the same build and sign-off, and prints the open items at the end.
+`make` is the main job. It netlists the committed schematic, builds the layout, writes a fresh copy of the generated views and then runs the sign-off. `make test` runs pytest first, then the same build and sign-off.
 
 Both targets need the Python packages of `pyproject.toml` installed in the interpreter that `PYTHON` names (python3 by default). `.ci/run` installs them before it calls `make test`, and it is what CI runs on every landing.
 
