@@ -8,7 +8,7 @@ SHELL := bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all schematic views rebuilt netlist layout signoff pytest test lock clean
+.PHONY: all schematic views rebuilt netlist layout signoff pytest test review lock clean
 
 all:
 	$(MAKE) --no-print-directory views
@@ -57,6 +57,10 @@ test:
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory views
 	$(MAKE) --no-print-directory signoff
+
+# Review decks, outside make test
+review:
+	bash doc/review/run.sh
 
 # Copies the locked specification. CI never calls this target.
 lock:

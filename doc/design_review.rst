@@ -71,7 +71,7 @@ The plan was given to reviewers who had no part in it, together with the require
 Second review
 -------------
 
-A second reviewer read only the plan and the specification and simulated nothing. Each case was then checked with hand arithmetic and small batch ngspice runs on the kit's models, with ideal sources for the amplifiers and for the gate clamps. All three cases hold, with the numbers below.
+A second reviewer read only the plan and the specification and simulated nothing. Each case was then checked with hand arithmetic and with small ngspice decks on the kit's models, which use ideal elements for the amplifiers, the gate clamps and the limiting loop. The decks are kept in ``doc/review/``, and ``make review`` runs them at the corners named in each row and prints every simulated figure quoted below. They are study decks, not benches, and ``make test`` does not run them. All three cases hold, with the numbers below.
 
 .. list-table::
    :header-rows: 1
@@ -83,17 +83,17 @@ A second reviewer read only the plan and the specification and simulated nothing
      - Fix
      - Covered by
    * - 1
-     - Tying SET to VDDG saturates the limit instead of releasing it. AR drives the gate of MR to the rail, and Rset settles at VDDG less the VSG of the pfet diode and the drop of MR. With a 5 uA reference (200 kOhm) and a 10/1 or 4/4 um pfet diode, Rset reached 1.33 V to 1.96 V, so the limit rose only 1.3 to 1.9 times, to about 22 mA at ss_cold and 44 mA at ff_hot. The drain of MD stayed at 0.8 V to 1.0 V, which the copy reaches easily. 1 V into 5 Ohm asks for 68 mA to 93 mA, so one gate regulates, ``ron_5ohm_ohm`` is not printed, and no row notices.
+     - Tying SET to VDDG saturates the limit instead of releasing it. AR drives the gate of MR to the rail, and Rset settles at VDDG less the VSG of the pfet diode and the drop of MR. With a 5 uA reference (200 kOhm), MR and MD of 10/1 um and a 10/1 or 4/4 um pfet diode, Rset reached 1.30 V to 1.98 V, so the limit rose only 1.3 to 2.0 times. A limit of 16 mA at ss_cold becomes 21 mA to 25 mA, and one of 22.5 mA at ff_hot becomes 37 mA to 44 mA. The drain of MD stayed at 0.76 V to 1.00 V, which the copy reaches easily. 1 V into 5 Ohm through the pair asks for 81 mA to 98 mA, so one gate regulates, ``ron_5ohm_ohm`` is not printed, and no row notices. The simulated figures are from ``make review``, deck ``doc/review/set_release.sp`` at tt, ss_cold and ff_hot.
      - medium
      - A detector on SET, tripping within about 0.4 V of VDDG and well above the 1.3 V needed for 25 mA, disables the pull-downs of both error amplifiers so that both gates stay at VDDG. The ``ron`` bench always prints ``ron_5ohm_ohm`` and the larger gate droop from VDDG, and an internal row fails when that droop exceeds 50 mV.
      - ``ron`` bench with its internal row, and ``sweep`` bench ``knee_v`` (planned).
    * - 2
-     - Each polarity of the lockout bench only sees the gate of the device that blocks it. With 8 V from A to B, MA blocks alone and COM sits near B, so a GB left at VDDG changes nothing. With 8 V from B to A and GB at VDDG, MB lifts COM until MA conducts through its drain junction and in reverse through its own channel, whose gate is clamped to COM, 1.7 V to 2 V above A. Two 800 um devices passed 109 mA to 115 mA at tt, ff_hot and ss_cold, against the 10 uA row. With both gates clamped the current stays under 2 uA either way.
+     - Each polarity of the lockout bench only sees the gate of the device that blocks it. With 8 V from A to B, MA blocks alone and COM sits near B, so a GB left at VDDG changes nothing (2.9 uA at most, against 2.6 uA with both gates clamped). With 8 V from B to A and GB at VDDG, MB is fully on and lifts COM until the drain junction of MA conducts, 0.68 V to 0.92 V above A, and MA carries the rest in reverse through its own channel, whose gate is clamped to COM. Two 800 um devices passed 134 mA to 135 mA, 121 mA to 128 mA of it through the junction, against the 10 uA row. With both gates clamped the current stays under 2.6 uA either way, and it is highest at ff_hot. The figures are from ``make review``, deck ``doc/review/uvlo_polarity.sp`` at tt, ff_hot and ss_cold, with the junction areas of one drawn finger on each device.
      - high
      - The ``uvlo`` bench applies 8 V in each direction. ``off_ua`` is the larger of the two currents, and ``fall_v``, ``rise_v`` and ``hyst_mv`` come from the direction with less margin to the specification's rows, with both directions also printed for internal rows. A fault patch that removes the GB clamp must fail ``uvlo_off_ua``.
      - ``uvlo`` bench in both directions, ``uvlo_off_ua``, and an internal fault on the GB clamp (planned).
    * - 3
-     - The limit budget does not close. The ±300 Ohm/sq corners of res_xhigh_po scale the limit by 0.870 to 1.176, so a nominal of 19.2 mA spans 16.7 mA to 22.6 mA before any other error. With ±3 % more, the 16 mA floor needs a nominal of at least 18.97 mA and the 22.5 mA ceiling allows at most 18.57 mA. The ceiling was rechecked: with 50 Ohm, 10 mH and the source stepped from 0.5 V to 8 V, a perfect loop enters the band of 22.5 mA at 17.2 us to 19.4 us for a switch Ron of 5 Ohm to 15 Ohm. The pair measured 7.1 Ohm at 20 mA at ff_hot, where the limit is highest, and with 1.5 Ohm of metal the 18 us ceiling is 22.5 mA. The plan's own floor of 16.5 mA would leave only ±0.4 % for everything else.
+     - The limit budget does not close. The ±300 Ohm/sq corners of res_xhigh_po scale the limit by 0.870 to 1.176, so a nominal of 19.2 mA spans 16.7 mA to 22.6 mA before any other error. With ±3 % more, the 16 mA floor needs a nominal of at least 18.97 mA and the 22.5 mA ceiling allows at most 18.57 mA. The ceiling was rechecked: with 50 Ohm, 10 mH and the source stepped from 0.5 V to 8 V, a perfect loop enters the band of 22.5 mA at 17.2 us to 19.4 us for a switch Ron of 5 Ohm to 15 Ohm (18.0 us at 8.5 Ohm). The pair measured 6.9 Ohm at 20 mA at ff_hot, where the limit is highest, and with 1.5 Ohm of metal the 18 us ceiling is 22.5 mA. These figures are from ``make review``, deck ``doc/review/settle_ceiling.sp`` at ff_hot, which takes the band entry from the closed form of the load current. The plan's own floor of 16.5 mA would leave only ±0.4 % for everything else.
      - high
      - The limit at tt is centred at 18.75 mA, and every other corner error together (sense ratio, copy, MCA and MCB against MD, AR offset, extracted Kelvin IR drop) is held to ±1.5 %, which gives 16.06 mA to 22.39 mA. That share is split between the blocks before sizing, and the centre itself has only 18.68 mA to 18.84 mA of room. The floor is the row's 16 mA. The ``stage`` bench allows ±2 % of ratio error at each corner, which is wider than the whole share, so the sizing takes the stage's ratio at each corner and only its spread over corners counts against the share.
      - ``stage`` bench, ``internal_ratio_ab_pct`` and ``internal_ratio_ba_pct`` after extraction, and their mismatch rows at tt_3v0 (built). Sizing prediction of the limit and of ``settle_l`` at every corner (planned). ``step`` and ``step_l`` limit and settling rows after extraction (planned).
