@@ -176,15 +176,12 @@ def diffusion_extent(items):
 
 def place_sense_row(left_units, right_units, y):
     """Main units, then dummy, SA, dummy, dummy, SB, dummy, then main units."""
-    group = ["DA", "SA", "DA", "DB", "SB", "DB"]
-    start = 0
-    left_span = (len(left_units) - 1) * UNIT_PITCH
-    items = [("unit2", start + i * UNIT_PITCH, y, name) for i, name in enumerate(left_units)]
-    x = start + left_span + UNIT2_HALF + ISLAND_GAP + UNIT1_HALF
-    for name in group:
+    items = [("unit2", i * UNIT_PITCH, y, name) for i, name in enumerate(left_units)]
+    x = items[-1][1] + UNIT2_HALF + ISLAND_GAP + UNIT1_HALF
+    for name in ["DA", "SA", "DA", "DB", "SB", "DB"]:
         items.append(("unit1", x, y, name))
         x += 2 * UNIT1_HALF + ISLAND_GAP
-    x += -(2 * UNIT1_HALF + ISLAND_GAP) + UNIT1_HALF + ISLAND_GAP + UNIT2_HALF
+    x = items[-1][1] + UNIT1_HALF + ISLAND_GAP + UNIT2_HALF
     items += [("unit2", x + i * UNIT_PITCH, y, name) for i, name in enumerate(right_units)]
     shift = (items[0][1] + items[-1][1]) // 2
     shift -= shift % 10
@@ -211,11 +208,12 @@ def unit_gates(kind, x, name):
 
 
 def band(net, y, half):
+    """Bottom and top of the M2 band of a net in the row centred on y."""
     if net == "A":
-        return Rect(0, y + BAND_INNER, 0, y + half - BAND_EDGE)
+        return y + BAND_INNER, y + half - BAND_EDGE
     if net == "B":
-        return Rect(0, y - half + BAND_EDGE, 0, y - BAND_INNER)
-    return Rect(0, y - COM_BAND, 0, y + COM_BAND)
+        return y - half + BAND_EDGE, y - BAND_INNER
+    return y - COM_BAND, y + COM_BAND
 
 
 def wire_row(plan, items, y, half, left_edge, right_edge, is_sense_row, kelvin):
@@ -242,19 +240,19 @@ def wire_row(plan, items, y, half, left_edge, right_edge, is_sense_row, kelvin):
     plan.add("met1", Rect(row_left, y - half - BUS_HIGH, right_edge + 2900, y - half - BUS_LOW))
 
     for cx, net in sorted(columns.items()):
-        strip = band(net if net in ("A", "B") else "COM", y, half)
-        patch = Rect(cx - 150, strip.bottom, cx + 150, strip.top)
+        bottom, top = band(net if net in ("A", "B") else "COM", y, half)
+        patch = Rect(cx - 150, bottom, cx + 150, top)
         plan.add("met1", patch)
         plan.add_cuts("via1", patch, margin_x=75, margin_y=85)
 
     # M2 bands, the COM band cut around the sense nodes
     xs = sorted(columns)
     for net in ("A", "B"):
-        strip = band(net, y, half)
-        strap = Rect(xs[0] - 250, strip.bottom, xs[-1] + 250, strip.top)
+        bottom, top = band(net, y, half)
+        strap = Rect(xs[0] - 250, bottom, xs[-1] + 250, top)
         plan.add("met2", strap)
         plan.bands[(net, y)] = strap
-    strip = band("COM", y, half)
+    bottom, top = band("COM", y, half)
     pieces = []
     current = None
     for cx in xs:
@@ -274,10 +272,11 @@ def wire_row(plan, items, y, half, left_edge, right_edge, is_sense_row, kelvin):
         if index == len(pieces) - 1:
             right = right_edge + 1500
         if net in ("XA", "XB"):
+            # reach over the sense drain, which has no via here, to land the wide Kelvin line
             right = max(right, lo + 1120)
-        plan.add("met2", Rect(left, strip.bottom, right, strip.top))
+        plan.add("met2", Rect(left, bottom, right, top))
         if is_sense_row and index not in (0, len(pieces) - 1):
-            kelvin[net if net != "COM" else "COM"] = Rect(left, strip.bottom, right, strip.top)
+            kelvin[net] = Rect(left, bottom, right, top)
     if is_sense_row and set(kelvin) != {"XA", "XB", "COM"}:
         raise ValueError(f"sense row gives Kelvin pieces {sorted(kelvin)}")
 
