@@ -80,23 +80,9 @@ class Rect:
         dy = dx if dy is None else dy
         return Rect(self.left - dx, self.bottom - dy, self.right + dx, self.top + dy)
 
-    def shift(self, dx, dy):
-        return Rect(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
-
     def union(self, other):
         return Rect(min(self.left, other.left), min(self.bottom, other.bottom),
                     max(self.right, other.right), max(self.top, other.top))
-
-    def overlaps(self, other):
-        return (self.left < other.right and other.left < self.right
-                and self.bottom < other.top and other.bottom < self.top)
-
-
-def centred(x, y, width, height):
-    """A rectangle centred on (x, y); width and height must be even multiples of the grid."""
-    if (width // 2) % GRID_NM or (height // 2) % GRID_NM or width % 2 or height % 2:
-        raise ValueError(f"{width} x {height} nm cannot be centred on the grid")
-    return Rect(x - width // 2, y - height // 2, x + width // 2, y + height // 2)
 
 
 def cut_array(area, cut, spacing, margin, margin_y=None):

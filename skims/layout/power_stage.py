@@ -32,8 +32,8 @@ RING_TAP = 600
 NWELL_WIDTH = 2000
 TAP_STRIP = 720
 
-# estimated electromigration limits, mA per um of width, for sizing only
-DENSITY_MA_PER_UM = {"met1": 0.65, "met2": 0.65, "met3": 1.5, "met4": 1.5}
+# estimated electromigration limit of M3 and M4, mA per um of width; the kit gives none
+STRIPE_ESTIMATE_MA_PER_UM = 1.5
 
 
 @dataclass
@@ -368,7 +368,7 @@ def wire_straps(plan, rows_plan, half, left_edge, right_edge, kelvin, sense_row,
         plan.report[f"stripes_{net}_um"] = per_layer
         plan.report[f"peak_{net}_ma_per_um"] = peak / (2 * per_layer)
         plan.report[f"continuous_{net}_ma_per_um"] = continuous / (2 * per_layer)
-    plan.report["stripe_estimate_ma_per_um"] = min(DENSITY_MA_PER_UM["met3"], DENSITY_MA_PER_UM["met4"])
+    plan.report["stripe_estimate_ma_per_um"] = STRIPE_ESTIMATE_MA_PER_UM
     plan.report["bus_a"] = bus_a
     plan.report["bus_b"] = bus_b
 
