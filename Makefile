@@ -8,11 +8,31 @@ SHELL := bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all schematic views rebuilt netlist layout signoff pytest test review lock clean
+# ngspice runs side by side; empty means one for each core
+JOBS ?=
+JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
+
+.PHONY: all tables pelgrom characterise benchmark schematic views rebuilt netlist layout signoff pytest test review lock clean
 
 all:
+	$(MAKE) --no-print-directory characterise
 	$(MAKE) --no-print-directory views
 	$(MAKE) --no-print-directory signoff
+
+# Device tables and the mismatch fit
+tables:
+	$(PYTHON) -m skims tables $(JOBS_FLAG)
+
+pelgrom:
+	$(PYTHON) -m skims pelgrom $(JOBS_FLAG)
+
+characterise: tables pelgrom
+
+# Wall time of both builds, one after the other
+benchmark:
+	@echo "benchmark: $(if $(JOBS),$(JOBS),$$(nproc)) ngspice runs side by side"
+	@TIMEFORMAT="benchmark: tables took %R s"; time $(PYTHON) -m skims tables $(JOBS_FLAG) > /dev/null
+	@TIMEFORMAT="benchmark: pelgrom took %R s"; time $(PYTHON) -m skims pelgrom $(JOBS_FLAG) > /dev/null
 
 # Generated views
 schematic:
@@ -55,6 +75,7 @@ pytest:
 
 test:
 	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory characterise
 	$(MAKE) --no-print-directory views
 	$(MAKE) --no-print-directory signoff
 

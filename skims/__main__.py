@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from skims import params, schematic
+from skims import ngspice, params, schematic
 
 
 def display_path(path):
@@ -29,6 +29,38 @@ def run_layout(arguments):
         print(f"  {key} = {value}")
 
 
+def run_tables(arguments):
+    from skims import tables
+
+    corners = ngspice.load_corners(arguments.limits)
+    built = tables.build(corners, root=arguments.out, jobs=arguments.jobs)
+    for model in built:
+        print(f"wrote {display_path(Path(arguments.out) / (model + '.pkl'))}")
+    if arguments.subset:
+        command = "python -m skims tables --subset " + display_path(arguments.subset)
+        tables.write_subset(built, arguments.subset, command)
+        print(f"wrote {display_path(arguments.subset)}")
+    print()
+    print("\n".join(tables.summary(built, corners)))
+
+
+def run_pelgrom(arguments):
+    from skims import pelgrom
+
+    corners = ngspice.load_corners(arguments.limits)
+    _, _, report = pelgrom.build(corners, root=arguments.out, jobs=arguments.jobs)
+    print(f"wrote {display_path(Path(arguments.out) / 'fit.json')}")
+    print()
+    print("\n".join(pelgrom.summary(report)))
+
+
+def jobs(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, got {value}")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m skims")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -44,10 +76,23 @@ def main(argv=None):
     command.add_argument("--out", default="build/gds/power_stage.gds")
     command.set_defaults(run=run_layout)
 
+    command = commands.add_parser("tables", help="triode and gm/ID tables of the g5v0d10v5 devices at every corner")
+    command.add_argument("--limits", default=str(ngspice.LIMITS))
+    command.add_argument("--out", default="build/tables")
+    command.add_argument("--jobs", type=jobs, default=None, help="ngspice runs side by side (default: every core)")
+    command.add_argument("--subset", help="also write the rows that the tests compare to this CSV file")
+    command.set_defaults(run=run_tables)
+
+    command = commands.add_parser("pelgrom", help="mismatch pairs at the typical corner and the Pelgrom fit")
+    command.add_argument("--limits", default=str(ngspice.LIMITS))
+    command.add_argument("--out", default="build/pelgrom")
+    command.add_argument("--jobs", type=jobs, default=None, help="ngspice runs side by side (default: every core)")
+    command.set_defaults(run=run_pelgrom)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (ValueError, OSError) as error:
+    except (ValueError, OSError, KeyError, ngspice.SimulationError) as error:
         print(f"skims {arguments.command}: {error}", file=sys.stderr)
         return 2
     return 0
