@@ -16,16 +16,16 @@ The ``stage`` bench is the only one built so far. The others are planned, and ea
      - ``power_stage`` alone, COM at ground, both gates at VDDG, XA and XB held at COM by 0 V sources. A current source forces 1 mA and then 20 mA through the pair, each way.
      - ``ron_ab_ohm`` and ``ron_ba_ohm`` at 1 mA. ``ratio_ab_pct`` and ``ratio_ba_pct``, the sense ratio error (main current over sense current, over N, less 1) at 20 mA, sensed by SB from A to B and by SA from B to A.
    * - step
-     - 50 Ohm load, source stepped from 0.5 V to 8 V in 100 ns at 5 us, SET at 1.00 V, each direction.
+     - 50 Ohm load, source stepped from 0.5 V to 8 V in 100 ns at 5 us, SET at its nominal 0.80 V, each direction.
      - ``limit_ab_ma``, ``limit_ba_ma`` at 60 us after the step, ``settle_ab_us``, ``settle_ba_us``, ``peak_ab_ratio``, ``peak_ba_ratio``, and the largest dip of A or B below COM.
    * - step_l
      - As ``step`` with 10 mH in series with the load. Run at all six corners on the schematic before any layout.
      - ``limit_ab_ma``, ``limit_ba_ma``, ``settle_ab_us``, ``settle_ba_us``.
    * - ron
-     - 1 mA through the closed switch each way at SET 1.00 V, then 1 V into 5 Ohm with SET tied to VDDG. SET near VDDG must disable both error amplifiers' pull-downs, because the reference alone only saturates the limit.
+     - 1 mA through the closed switch each way at SET 0.80 V, then 1 V into 5 Ohm with SET tied to VDDG. SET near VDDG must disable both error amplifiers' pull-downs, because the reference alone only saturates the limit.
      - ``ron_ab_ohm``, ``ron_ba_ohm``, and ``ron_5ohm_ohm`` with the larger gate droop from VDDG, printed on every run. An internal row fails when the droop exceeds 50 mV, so a limit that is not released shows as a failure and never as a missing figure.
    * - quiescent
-     - Switch on, A and B tied to COM through 1 kOhm, SET at 1.00 V.
+     - Switch on, A and B tied to COM through 1 kOhm, SET at 0.80 V.
      - ``iq_ua``.
    * - uvlo
      - VDDG ramped from 3.6 V to 1.8 V and back, 8 V across the switch into 50 Ohm, run once in each direction. One direction alone cannot see a gate that stays on, because the other device blocks by itself.

@@ -97,3 +97,43 @@ A second reviewer read only the plan and the specification and simulated nothing
      - high
      - The limit at tt is centred at 18.75 mA, and every other corner error together (sense ratio, copy, MCA and MCB against MD, AR offset, extracted Kelvin IR drop) is held to ±1.5 %, which gives 16.06 mA to 22.39 mA. That share is split between the blocks before sizing, and the centre itself has only 18.68 mA to 18.84 mA of room. The floor is the row's 16 mA. The ``stage`` bench allows ±2 % of ratio error at each corner, which is wider than the whole share, so the sizing takes the stage's ratio at each corner and only its spread over corners counts against the share.
      - ``stage`` bench, ``internal_ratio_ab_pct`` and ``internal_ratio_ba_pct`` after extraction, and their mismatch rows at tt_3v0 (built). Sizing prediction of the limit and of ``settle_l`` at every corner (planned). ``step`` and ``step_l`` limit and settling rows after extraction (planned).
+
+Third review
+------------
+
+Before the control circuit was sized, the revised plan, the specification and the built power stage went to one more reviewer, who worked limits, mode changes and budgets with hand arithmetic, small DC runs on the kit's models and a simplified loop model (ideal sensing, an instantaneous error amplifier and 300 V/A of proportional gain). The reviewer confirmed the 10 mH ceiling (95 % of 22.5 mA at 17.8 us with the extracted 7.51 Ohm at ff_hot), the reference stack at ss_cold and 3.0 V, a copy error of -1.4 % to -2.3 % at L = 4 um, and a sense amplifier offset of 1 mV on the 52 mV sensed drop (1.9 %) against the 4 % sigma row. The findings are those of "Design review of the plan", third review, restated here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - While the current is below the limit each gate sits at VDDG, so the compensation capacitor charges to VDDG. At the limit the gate must sit at 0.79 V (ff_hot) to 1.00 V (ss_cold). The clamp and the pull-down move the gate but not the capacitor, so 6.4 mA to 7.9 mA of excess current decays only with the integral time. The resistive step settled in 28 us to 30 us, the 10 mH step in 38 us to 44 us, and A reached 11.3 V to 13.1 V. Capacitors of 20 pF and 50 pF behaved the same.
+     - high
+     - While a loop is idle its capacitor node is held at a copy of the regulated gate voltage from a small replica, and the R-C branch is disconnected from the gate. In the reviewer's model this gave 0.2 us for the resistive step, 12.3 us to 17.2 us with 10 mH, and A at most 8.0 V. The preset's bias is counted in the quiescent budget.
+     - ``step`` and ``step_l`` at six corners from the idle state, printing the current at 20, 60 and 120 us, and an internal row holding the peak of A and B at 10.5 V (planned).
+   * - 12
+     - The pfet diode of the reference mirror sits at 1.11 V to 1.39 V and its output into MD at 1.9 V to 2.4 V. At L = 1 um the output is 3.5 % (ss_cold) to 8.9 % (ff_hot) strong, so ff_hot reaches 22.1 x 1.089 x 1.014 = 24.4 mA. The plan also had the sign of the copy error wrong: the copy is weaker, by 16 % to 28 % at L = 0.5 um, which raises the limit.
+     - medium
+     - Every mirror in the limit path is at least 4 um long (+3.0 % to +3.8 % together over the corners). The mean folds into k m, and ±0.4 % counts against the budget.
+     - A DC run at six corners printing I(MD) against VSET/Rset and the copy error, and the limit rows (planned). The device tables hold L = 4 um at every corner (built).
+   * - 13
+     - The sense current comes from VDDG and leaves through the load terminal, so the load carries N + 1 sense currents. At N = 100 that is 1.0 %, which the ``stage`` bench's ratio error does not include, and ff_hot becomes 18.75 x 1.18 x 1.015 x 1.01 = 22.68 mA, over the 22.5 mA ceiling.
+     - medium
+     - The limit is (N + 1) k m VSET / Rset in the arithmetic and in the sizing.
+     - ``step`` bench at tt against the sizing's prediction within 0.3 % (planned).
+   * - 14
+     - The quiescent budget assumed N = 400. With N = 100 the 280 Ohm sense finger draws 11 uA over both paths at 3 mV of offset (the worst of 40 samples at 1 mV sigma). The comparison clamps draw m Iref each (10 uA at m = 1), and the release detector had no line. At ff_hot the resistor-set currents rise 1.18 times and a PTAT branch 1.57 times, which gives 93 uA before the clamps and 105 uA with them.
+     - medium
+     - The budget is summed at each corner, with the clamps, the detector and the presets. m stays below 1 (2.5 uA at m = 0.25), and the sense amplifiers' offset is held near 0.5 mV or N is raised.
+     - ``quiescent`` at ff_hot and over 40 samples, with each item's prediction beside it (planned).
+   * - 15
+     - At ss_cold Rset is 1.15 times nominal, so 25 mA at a 1.00 V nominal needs SET at 1.53 V. MR's body is COM, so a 20/1 MR needs its gate at 2.92 V, and AR reaches about 2.85 V. The linear range ends near 1.43 V (23.3 mA), and ``linearity_pct`` fails at ss_cold.
+     - low
+     - The nominal SET is 0.80 V with Rset scaled to match, so 25 mA needs 1.22 V and an MR gate near 2.5 V.
+     - ``sweep`` at ss_cold with ``knee_v`` printed (planned).

@@ -235,6 +235,10 @@ def simulate(run, root):
     return Result(run.name, folder, values, data, log)
 
 
+def say(line):
+    print(line, flush=True)
+
+
 def default_jobs():
     return max(1, int(os.environ.get("SKIMS_JOBS", 0)) or len(os.sched_getaffinity(0)))
 

@@ -188,7 +188,7 @@ def compare(fitted, hand, tolerance=CHECK_TOLERANCE):
 
 
 def build(corners, devices=tuple(DEVICES), root="build/pelgrom", jobs=None, widths=WIDTHS_UM, lengths=LENGTHS_UM,
-          pairs=PAIRS, progress=print):
+          pairs=PAIRS, progress=ngspice.say):
     """Pairs for every device and length at the typical corner with mismatch, the sigmas and the fits."""
     root = Path(root)
     corner = ngspice.find_corner(corners, CORNER)

@@ -44,7 +44,6 @@ SUBSET_GEOMETRY = (0.5, 8.0)
 SUBSET_GATES = [0.5, 1.0, 1.5, 2.0, 3.0, 3.3, 3.6]
 
 COLUMNS = ["device", "corner", "l_um", "w_um", "vgs", "vds", "id", "gm", "gds", "cgg"]
-KEYS = ["device", "corner", "l_um", "w_um"]
 QUANTITIES = ("id", "gm", "gds", "cgg")
 
 
@@ -151,7 +150,7 @@ def frame(device, corner, raw, lengths=LENGTHS_UM, widths=WIDTHS_UM):
 
 
 def build(corners, devices=tuple(DEVICES), root="build/tables", jobs=None, lengths=LENGTHS_UM, widths=WIDTHS_UM,
-          progress=print):
+          progress=ngspice.say):
     """Every device at every corner. Returns {device: frame} and writes one pickle a device under root."""
     root = Path(root)
     runs = []

@@ -168,6 +168,11 @@ def test_simulate_error_has_the_log_words(tmp_path):
         ngspice.simulate(deck_run("broken", "broken.sp"), tmp_path)
 
 
+def test_simulate_failed_measure(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="tcross when v\\(b\\)=2 rise=1 failed!"):
+        ngspice.simulate(deck_run("measure", "failed_measure.sp", values=("tcross",)), tmp_path)
+
+
 def test_simulate_missing_output(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="ngspice wrote no such file"):
         ngspice.simulate(deck_run("divider", "divider.sp", data=("other.txt",)), tmp_path)

@@ -205,3 +205,16 @@ def test_measured_pairs_are_apart(measured):
     assert pairs.vt_a.nunique() == 60
     assert list(sigma_table.pairs) == [30, 30]
     assert 0.5 < pairs.vt_a.mean() < 1.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_names_the_largest_residual(order):
+    geometries = [
+        {"w_um": 0.5, "l_um": 0.5, "residual_dvt_mv": -2.5},
+        {"w_um": 4.0, "l_um": 4.0, "residual_dvt_mv": 1.0},
+    ][::order]
+    check = {"w_um": 1.0, "l_um": 0.5, "fitted_mv": 17.5, "hand_mv": 16.4, "measured_mv": 19.6, "ratio": 1.067}
+    entry = {"a_vt_mv_um": 12.4, "kit_a_vt_mv_um": 11.6, "a_beta_pct_um": 0.12, "geometries": geometries, "check": check}
+    lines = pelgrom.summary({"corner": "tt", "pairs": 30, "devices": {NFET: entry}})
+    assert "largest residual -2.50 mV at W 0.5 L 0.5" in lines[1]
+    assert "ratio 1.067" in lines[2]

@@ -6,7 +6,7 @@ The tool is proved on two blocks. The first is a bidirectional switch of two com
 
 ## Status
 
-The power stage (`power_stage`) is drawn and signed off on its own rows: the pair's on resistance and the sense ratio error after rc extraction, at every corner and over 40 mismatch samples. Its finger sizes come from `design/power_stage.json`, a first cut written by hand. The tables, the sizing, the rest of the limiter and the undervoltage lockout are not built yet. Every row, bench, cell, view and fault of the specification that is still missing stands in `signoff/pending` with its reason.
+The power stage (`power_stage`) is drawn and signed off on its own rows: the pair's on resistance and the sense ratio error after rc extraction, at every corner and over 40 mismatch samples. Its finger sizes come from `design/power_stage.json`, a first cut written by hand. The characterisation layer is built: triode and gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at every corner of the specification, and Pelgrom coefficients fitted to fixed-seed mismatch runs (`doc/tables.rst`). The sizing, the rest of the limiter and the undervoltage lockout are not built yet. Every row, bench, cell, view and fault of the specification that is still missing stands in `signoff/pending` with its reason.
 
 ## Tools
 
@@ -29,7 +29,18 @@ make
 make test
 ```
 
-`make` is the main job. It netlists the committed schematic, builds the layout, writes a fresh copy of the generated views and then runs the sign-off. `make test` runs pytest first, then the same build and sign-off.
+`make` is the main job. It builds the device tables and the mismatch fit, netlists the committed schematic, builds the layout, writes a fresh copy of the generated views and then runs the sign-off. `make test` runs pytest first, then the same build and sign-off.
+
+The characterisation has targets of its own:
+
+| Target | Command | Output |
+| --- | --- | --- |
+| `make tables` | `python -m skims tables` | `build/tables/*.pkl`, and Ron times W at every corner |
+| `make pelgrom` | `python -m skims pelgrom` | `build/pelgrom/fit.json`, and A_VT and A_beta of each device |
+| `make characterise` | both | |
+| `make benchmark` | both, timed | the wall time of each |
+
+ngspice runs go side by side, one thread each. `JOBS=N` sets how many run at once (every core by default).
 
 Both targets need the Python packages of `pyproject.toml` installed in the interpreter that `PYTHON` names (python3 by default). `.ci/run` installs them before it calls `make test`, and it is what CI runs on every landing.
 
