@@ -23,7 +23,9 @@ Tables
    * - pfet
      - VSG and VSD as positive numbers, current out of the drain
 
-A table row holds ID, gm, gds and Cgg per um of width. ID and Cgg come from ngspice, while gm and gds are the derivatives of the drain terminal current along the grid. We take them from the terminal current, not from the model's own ``gm`` and ``gds``, for two reasons. The model reports the intrinsic device inside its source and drain resistance, which is 7 % off at VGS = 3.3 V. Above about 4 V the impact ionisation current leaves through the drain, and at 8 V it sets the output conductance to 20 to 90 times the model's ``gds``. The regulating device at 6.6 V sits in that region.
+A table row holds ID, gm, gds and Cgg per um of width. ID and Cgg come from ngspice, while gm and gds are derivatives of the drain terminal current. We take them from the terminal current, not from the model's own ``gm`` and ``gds``, for two reasons. The model reports the intrinsic device inside its source and drain resistance, which is 7 % off at VGS = 3.3 V. Above about 4 V impact ionisation drives a current into the drain that leaves through the body, and at 8 V it sets the output conductance to 20 to 90 times the model's ``gds``. The body is tied to the source here, as it is in the switch, so ID includes that current and is not the source current. The regulating device at 6.6 V sits in that region.
+
+gm is the central difference along the 10 mV gate grid. gds is not taken across the drain grid, because its steps of up to 0.25 V read 7 % to 12 % high at the knee between triode and saturation. Each drain point is swept a second time, 1 % further from zero (at most 1 mV), and gds is the difference of the two sweeps.
 
 The negative half of the nfet table is the sensed device of the switch: MB conducts from COM to B with its gate at VDDG and B below COM. The gate and body stay referred to the source terminal (COM), as they are in the circuit. Beyond about -0.5 V the drain junction is forward biased and its current dominates ID, which is what the switch would see too.
 
@@ -62,16 +64,16 @@ Figures from ``python -m skims tables`` on this machine. Ron times W of the nfet
 
 The highest is ss_hot at 3.21 kOhm um, which agrees with the 3.2 kOhm um that the plan measured by hand before sizing. The device tables do not depend on the supply, so tt and tt_3v0 are equal.
 
-The sensitivity S of the same device at VGS = 3.0 V is 0.99 to 1.00 at -50 mV and 0.98 to 0.99 at -100 mV over the six corners, and 0.94 to 0.96 at +100 mV. In saturation (VDS = 2 V) it falls to 0.07 to 0.13. A saturation-only table would put the sense ratio error from a drain mismatch near zero, while the sensed device of the switch passes almost all of it into the ratio.
+The sensitivity S of the same device at VGS = 3.0 V is 0.99 to 1.00 at -50 mV and 0.98 to 0.99 at -100 mV over the six corners, and about 0.95 at +100 mV. In saturation (VDS = 2 V) it falls to 0.07 to 0.13. A saturation-only table would put the sense ratio error from a drain mismatch near zero, while the sensed device of the switch passes almost all of it into the ratio.
 
-At 6.5 V and 25 uA/um (20 mA in 800 um) the table's output conductance, a central difference from 6.25 V to 6.75 V, gives 80 Ohm to 88 Ohm for the 800 um device over the corners. A separate operating-point run at tt, 6.6 V and 21.2 mA gives 77.6 Ohm. The plan quotes 32 Ohm to 53 Ohm for the same case, which the compensation sizing must check against these tables.
+At 6.5 V and 25 uA/um (20 mA in 800 um) the table's output conductance gives 81 Ohm to 88 Ohm for the 800 um device over the corners, and 74 Ohm to 79 Ohm at 7 V. A separate operating-point run at tt, 6.6 V and 21.2 mA gives 77.6 Ohm. The plan quotes 32 Ohm to 53 Ohm for the same case, which the compensation sizing must check against these tables.
 
 The peak gm/ID of the nfet at VDS = 2 V and tt is 18.2 V^-1 at L = 0.5 um and 22.8 V^-1 at L = 4 um, and 21.5 V^-1 and 21.2 V^-1 for the pfet.
 
 Checks
 ~~~~~~
 
-The tests rebuild both devices at tt for L = 0.5 um and W = 8 um and compare them with ``tests/cases/table_subset.csv``, a fixed subset of rows that ``python -m skims tables --subset tests/cases/table_subset.csv`` wrote. A second deck (``tests/cases/op_point.sp``) loads the kit's library directly and runs single operating points with 1 mV steps at five bias points of both devices, one of them in reverse. ID and Cgg agree within 1e-5, and gm and gds within 1 %. The largest differences seen are 0.35 % for gm and 0.44 % for gds.
+The tests rebuild both devices at tt for L = 0.5 um and W = 8 um and compare them with ``tests/cases/table_subset.csv``, a fixed subset of rows that ``python -m skims tables --subset tests/cases/table_subset.csv`` wrote. A second deck (``tests/cases/op_point.sp``) loads the kit's library directly and runs single operating points, with steps of 1 mV either side for gm and gds, at nine bias points of both devices: deep triode, the knee, saturation, one point in reverse and one at 6.5 V. The tests hold ID and Cgg within 1e-5 and gm and gds within 1 %. In the run that set these bounds the largest differences were 1.2e-6 for ID, 5e-8 for Cgg, 0.35 % for gm (nfet in reverse) and 0.19 % for gds (nfet at the knee).
 
 Mismatch
 --------
@@ -104,4 +106,4 @@ The kit gives these devices a threshold mismatch only. Each instance gets a ``de
 Run time
 --------
 
-``make benchmark`` builds both from scratch and prints the wall time of each. On this machine with 8 ngspice runs side by side it took 42 s for the tables (12 runs) and 9 s for the fit (8 runs). Each run spends about 5 s loading the kit's models.
+``make benchmark`` builds both from scratch and prints the wall time of each. On this machine with 8 ngspice runs side by side it took 59 s for the tables (12 runs) and 8 s for the fit (8 runs). Pinned to two cores with ``JOBS=2`` it took 121 s and 20 s. Each run spends about 5 s loading the kit's models.

@@ -76,18 +76,16 @@ def main(argv=None):
     command.add_argument("--out", default="build/gds/power_stage.gds")
     command.set_defaults(run=run_layout)
 
-    command = commands.add_parser("tables", help="triode and gm/ID tables of the g5v0d10v5 devices at every corner")
-    command.add_argument("--limits", default=str(ngspice.LIMITS))
-    command.add_argument("--out", default="build/tables")
-    command.add_argument("--jobs", type=jobs, default=None, help="ngspice runs side by side (default: every core)")
-    command.add_argument("--subset", help="also write the rows that the tests compare to this CSV file")
-    command.set_defaults(run=run_tables)
-
-    command = commands.add_parser("pelgrom", help="mismatch pairs at the typical corner and the Pelgrom fit")
-    command.add_argument("--limits", default=str(ngspice.LIMITS))
-    command.add_argument("--out", default="build/pelgrom")
-    command.add_argument("--jobs", type=jobs, default=None, help="ngspice runs side by side (default: every core)")
-    command.set_defaults(run=run_pelgrom)
+    for name, out, text, run in (
+        ("tables", "build/tables", "triode and gm/ID tables of the g5v0d10v5 devices at every corner", run_tables),
+        ("pelgrom", "build/pelgrom", "mismatch pairs at the typical corner and the Pelgrom fit", run_pelgrom),
+    ):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--limits", default=str(ngspice.LIMITS))
+        command.add_argument("--out", default=out)
+        command.add_argument("--jobs", type=jobs, default=None, help="ngspice runs side by side (default: every core)")
+        command.set_defaults(run=run)
+    commands.choices["tables"].add_argument("--subset", help="also write the rows that the tests compare to this CSV file")
 
     arguments = parser.parse_args(argv)
     try:

@@ -25,6 +25,7 @@ SPICEINIT = (
 )
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+MEASURE_TAIL = re.compile(r"((targ|trig|from|to|at)\s*=\s*\S+\s*)*", re.IGNORECASE)
 ERROR_LINE = re.compile(
     r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|aborted due to error|timestep too small"
     r"|interrupted due to error|no simulations run|singular matrix|no such command|unable to open|could not find a valid modelname"
@@ -161,23 +162,33 @@ def errors(text):
 
 
 def read_values(text, names, source="log"):
-    """The number printed as 'name = value' for each name asked for."""
+    """The number printed as 'name = value' for each name asked for.
+
+    A control-section meas prints its result and a print of the same name
+    prints it again, so repeats are taken when they agree. The trig, targ,
+    from and to words that meas adds after the number are passed over.
+    """
     found = {}
     for name in names:
         pattern = re.compile(rf"^\s*{re.escape(name)}\s*=(.*)$", re.IGNORECASE | re.MULTILINE)
         lines = pattern.findall(text)
         if not lines:
             raise SimulationError(f"{source}: {name} was not printed")
-        if len(lines) > 1:
-            raise SimulationError(f"{source}: {name} was printed {len(lines)} times")
-        word = lines[0].strip()
-        if word.lower() == "failed":
-            raise SimulationError(f"{source}: the measure {name} failed")
-        if not NUMBER.fullmatch(word):
-            raise SimulationError(f"{source}: cannot read the line '{name} = {word}'")
-        value = float(word)
+        values = []
+        for line in lines:
+            words = line.split(None, 1)
+            word = words[0] if words else ""
+            rest = words[1] if len(words) > 1 else ""
+            if word.lower() == "failed":
+                raise SimulationError(f"{source}: the measure {name} failed")
+            if not NUMBER.fullmatch(word) or not MEASURE_TAIL.fullmatch(rest):
+                raise SimulationError(f"{source}: cannot read the line '{name} = {line.strip()}'")
+            values.append(float(word))
+        value = values[0]
         if not math.isfinite(value):
-            raise SimulationError(f"{source}: {name} = {word} is not finite")
+            raise SimulationError(f"{source}: {name} = {value} is not finite")
+        if any(not math.isclose(other, value, rel_tol=1e-6, abs_tol=0) for other in values[1:]):
+            raise SimulationError(f"{source}: {name} was printed {len(values)} times with different values")
         found[name] = value
     return found
 
@@ -264,7 +275,7 @@ def simulate_all(runs, root, jobs=None, progress=None):
                 failures.append(str(error))
                 continue
             if progress:
-                progress(run.name)
+                progress(f"{run.name} done ({len(results)} of {len(runs)})")
     if failures:
         raise SimulationError("\n".join(sorted(failures)))
     return [results[name] for name in names]

@@ -78,10 +78,9 @@ def extract(vgs, current, width, length):
     peak = int(np.argmax(gm))
     if peak == 0 or peak == len(gm) - 1:
         raise ValueError("gm has no peak inside the sweep")
+    # argmax takes the first of equal values, so the curvature here is negative
     left, middle, right = gm[peak - 1:peak + 2]
     curvature = left - 2 * middle + right
-    if curvature >= 0:
-        raise ValueError("gm is not peaked")
     shift = 0.5 * (left - right) / curvature
     step = vgs[peak + 1] - vgs[peak]
     gate = vgs[peak] + shift * step
@@ -94,7 +93,7 @@ def extract(vgs, current, width, length):
 
 def pairs_frame(device, corner, length, raw, widths=WIDTHS_UM, pairs=PAIRS):
     vgs = raw.iloc[:, 0].to_numpy()
-    if len(vgs) != len(gate_grid()) or not np.allclose(vgs, gate_grid(), atol=1e-9):
+    if len(vgs) != len(gate_grid()) or not np.allclose(vgs, gate_grid(), rtol=0, atol=1e-9):
         raise ngspice.SimulationError(f"{device.model}, L = {length} um: the sweep points are not the planned ones")
     rows = []
     for width in widths:
@@ -206,13 +205,7 @@ def build(corners, devices=tuple(DEVICES), root="build/pelgrom", jobs=None, widt
             runs.append(pair_run(DEVICES[model], corner, length, widths, pairs, seed))
             plan.append((DEVICES[model], length))
 
-    done = []
-
-    def report(name):
-        done.append(name)
-        if progress:
-            progress(f"pelgrom: {name} at {corner.name} with mismatch done ({len(done)} of {len(runs)})")
-
+    report = (lambda line: progress(f"pelgrom: {line}")) if progress else None
     results = ngspice.simulate_all(runs, root / "runs", jobs=jobs, progress=report)
     frames = [pairs_frame(device, corner, length, result.data["pairs.txt"], widths, pairs)
               for (device, length), result in zip(plan, results)]

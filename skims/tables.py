@@ -36,6 +36,11 @@ LOG_END = 1.0
 LOG_POINTS_PER_DECADE = 10
 LINEAR_STEP = 0.25
 
+# gds comes from a second sweep this far out from each drain point, because
+# differences across the drain grid read up to 12 % high at the knee
+DRAIN_STEP_RELATIVE = 0.01
+DRAIN_STEP_MAX = 1e-3
+
 # source and drain junctions as the schematic draws a single finger
 JUNCTION_UM = 0.29
 
@@ -61,6 +66,18 @@ def vds_grid(device):
     if device.reverse:
         return np.concatenate([-forward[::-1], forward])
     return forward
+
+
+def drain_steps(vds):
+    """The step from each drain point to its second sweep, away from zero."""
+    return np.sign(vds) * np.minimum(DRAIN_STEP_MAX, DRAIN_STEP_RELATIVE * np.abs(vds))
+
+
+def drain_points(device):
+    """Every drain point followed by its stepped twin, as the deck sweeps them."""
+    vds = vds_grid(device)
+    stepped = [float(f"{value:.6g}") for value in vds + drain_steps(vds)]
+    return np.column_stack([vds, stepped]).ravel()
 
 
 def check_geometry(lengths, widths):
@@ -93,7 +110,7 @@ def table_run(device, corner, lengths=LENGTHS_UM, widths=WIDTHS_UM):
                      f"ad={junction_area:g} as={junction_area:g} pd={junction_perimeter:g} ps={junction_perimeter:g}")
         vectors += [f"i(vm{index})", f"@m.x{index}.m{device.subcircuit}[cgg]"]
 
-    values = " ".join(f"{vds:.6g}" for vds in vds_grid(device))
+    values = " ".join(f"{vds:.6g}" for vds in drain_points(device))
     lines += [
         ".control",
         "set wr_singlescale",
@@ -116,23 +133,26 @@ def frame(device, corner, raw, lengths=LENGTHS_UM, widths=WIDTHS_UM):
     """The long table of one run, per um of width, with gm and gds taken from the terminal current."""
     vgs = vgs_grid()
     vds = vds_grid(device)
-    if len(raw) != len(vgs) * len(vds):
+    shape = (len(vds), 2, len(vgs))
+    if len(raw) != np.prod(shape):
         raise ngspice.SimulationError(
-            f"{device.model} at {corner.name}: {len(raw)} rows, expected {len(vds)} drain by {len(vgs)} gate points")
-    sweep = raw.iloc[:, 0].to_numpy().reshape(len(vds), len(vgs))
-    drain = device.polarity * raw["v(d)"].to_numpy().reshape(len(vds), len(vgs))
-    if not np.allclose(sweep, vgs[None, :], atol=1e-9) or not np.allclose(drain, vds[:, None], rtol=1e-6, atol=1e-12):
+            f"{device.model} at {corner.name}: {len(raw)} rows, expected {len(vds)} drain points, "
+            f"each twice, by {len(vgs)} gate points")
+    sweep = raw.iloc[:, 0].to_numpy().reshape(shape)
+    drain = device.polarity * raw["v(d)"].to_numpy().reshape(shape)
+    planned = drain_points(device).reshape(len(vds), 2)
+    if (not np.allclose(sweep, vgs[None, None, :], rtol=0, atol=1e-9)
+            or not np.allclose(drain, planned[:, :, None], rtol=1e-6, atol=1e-12)):
         raise ngspice.SimulationError(f"{device.model} at {corner.name}: the sweep points are not the table's grid")
+    step = drain[:, 1, :] - drain[:, 0, :]
 
     parts = []
     for index, (length, width) in enumerate(geometries(lengths, widths), start=1):
-        current = raw[f"i(vm{index})"].to_numpy().reshape(len(vds), len(vgs)) / width
-        cgg = raw[f"@m.x{index}.m{device.subcircuit}[cgg]"].to_numpy().reshape(len(vds), len(vgs)) / width
+        current = raw[f"i(vm{index})"].to_numpy().reshape(shape) / width
+        cgg = raw[f"@m.x{index}.m{device.subcircuit}[cgg]"].to_numpy().reshape(shape)[:, 0, :] / width
+        gds = (current[:, 1, :] - current[:, 0, :]) / step
+        current = current[:, 0, :]
         gm = np.gradient(current, vgs, axis=1, edge_order=2)
-        gds = np.empty_like(current)
-        for side in (vds < 0, vds > 0):
-            if side.sum() >= 3:
-                gds[side] = np.gradient(current[side], vds[side], axis=0, edge_order=2)
         part = pd.DataFrame({
             "device": device.model,
             "corner": corner.name,
@@ -162,13 +182,7 @@ def build(corners, devices=tuple(DEVICES), root="build/tables", jobs=None, lengt
             runs.append(table_run(DEVICES[model], corner, lengths, widths))
             plan.append((DEVICES[model], corner))
 
-    done = []
-
-    def report(name):
-        done.append(name)
-        if progress:
-            progress(f"tables: {name} done ({len(done)} of {len(runs)})")
-
+    report = (lambda line: progress(f"tables: {line}")) if progress else None
     results = ngspice.simulate_all(runs, root / "runs", jobs=jobs, progress=report)
     frames = {}
     for (device, corner), result in zip(plan, results):

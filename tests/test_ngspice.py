@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -100,10 +101,16 @@ def test_values_read():
     assert ngspice.read_values(text, ("ron_ab_ohm", "ratio_ab_pct")) == {"ron_ab_ohm": 6.012345, "ratio_ab_pct": -0.35}
 
 
+def test_measure_line_printed_twice():
+    text = (CASES / "printed_values.txt").read_text()
+    assert ngspice.read_values(text, ("delay",)) == {"delay": 6.931367e-07}
+
+
 @pytest.mark.parametrize("name, words", [
     ("settle_us", "the measure settle_us failed"),
     ("gain", "cannot read the line 'gain = 1.2.3'"),
-    ("twice", "printed 2 times"),
+    ("twice", "printed 2 times with different values"),
+    ("tail", "cannot read the line 'tail = 1.0 volts'"),
     ("limit_ab_ma", "limit_ab_ma was not printed"),
 ])
 def test_values_garbled(name, words):
@@ -168,6 +175,12 @@ def test_simulate_error_has_the_log_words(tmp_path):
         ngspice.simulate(deck_run("broken", "broken.sp"), tmp_path)
 
 
+def test_simulate_measure(tmp_path):
+    result = ngspice.simulate(deck_run("measure", "measure.sp", values=("tcross",)), tmp_path)
+    # 1 us delay plus RC ln 2 with 1 kOhm and 1 nF
+    assert result.values["tcross"] == pytest.approx(1e-6 + 1e-6 * math.log(2), rel=0.01)
+
+
 def test_simulate_failed_measure(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="tcross when v\\(b\\)=2 rise=1 failed!"):
         ngspice.simulate(deck_run("measure", "failed_measure.sp", values=("tcross",)), tmp_path)
@@ -188,7 +201,8 @@ def test_simulate_all_keeps_order(tmp_path):
     seen = []
     results = ngspice.simulate_all(runs, tmp_path, jobs=2, progress=seen.append)
     assert [result.name for result in results] == ["divider0", "divider1", "divider2"]
-    assert sorted(seen) == ["divider0", "divider1", "divider2"]
+    assert sorted(line.split()[0] for line in seen) == ["divider0", "divider1", "divider2"]
+    assert sorted(line.split(" ", 1)[1] for line in seen) == ["done (1 of 3)", "done (2 of 3)", "done (3 of 3)"]
 
 
 def test_simulate_all_fails_with_one_run(tmp_path):

@@ -144,6 +144,12 @@ def test_sigmas_need_three_pairs():
     assert pelgrom.sigmas(three).sigma_dvt.iloc[0] == pytest.approx(np.std([0.01, -0.01, 0.01], ddof=1))
 
 
+def test_shifted_sweep_is_refused():
+    raw = pd.DataFrame({"v-sweep": pelgrom.gate_grid() + 1e-3, "i(vw1_0a)": 0.0, "i(vw1_0b)": 0.0})
+    with pytest.raises(ngspice.SimulationError, match="not the planned ones"):
+        pelgrom.pairs_frame(tables.DEVICES[NFET], ngspice.Corner("tt", "tt", 3.3, 27), 0.5, raw, (1.0,), 1)
+
+
 def test_missing_column_is_refused():
     raw = pd.DataFrame({"v-sweep": pelgrom.gate_grid()})
     with pytest.raises(ngspice.SimulationError, match="no column"):

@@ -15,13 +15,68 @@ NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"
 LENGTH, WIDTH = tables.SUBSET_GEOMETRY
 
+def synthetic_run(device, drain_column=None):
+    """A run of one 2 um device with ID = 3e-5 VGS^2 + 2e-4 VDS, in the deck's order."""
+    vgs = tables.vgs_grid()
+    drains = tables.drain_points(device)
+    gate = np.tile(vgs, len(drains))
+    drain = np.repeat(drains, len(vgs))
+    current = 3e-5 * gate ** 2 + 2e-4 * drain
+    return pd.DataFrame({
+        "v-sweep": gate,
+        "v(d)": device.polarity * (drain if drain_column is None else drain_column(drain)),
+        "i(vm1)": current,
+        f"@m.x1.m{device.subcircuit}[cgg]": 4e-15 + 0 * gate,
+    })
+
+
+@pytest.mark.parametrize("model", [NFET, PFET])
+def test_frame_derivatives_and_scaling(model):
+    device = tables.DEVICES[model]
+    part = tables.frame(device, ngspice.Corner("tt", "tt", 3.3, 27), synthetic_run(device), (0.5,), (2.0,))
+    assert np.allclose(part.gds, 1e-4, rtol=1e-6)
+    assert np.allclose(part.gm, 3e-5 * part.vgs, rtol=1e-9, atol=1e-12)
+    assert np.allclose(part.id, 1.5e-5 * part.vgs ** 2 + 1e-4 * part.vds)
+    assert np.allclose(part.cgg, 2e-15)
+
+
+@pytest.mark.parametrize("drain_column, words", [
+    (lambda drain: 0 * drain + 0.1, "not the table's grid"),
+    (lambda drain: drain * 1.001, "not the table's grid"),
+])
+def test_frame_refuses_other_drain_points(drain_column, words):
+    device = tables.DEVICES[PFET]
+    with pytest.raises(ngspice.SimulationError, match=words):
+        tables.frame(device, ngspice.Corner("tt", "tt", 3.3, 27), synthetic_run(device, drain_column), (0.5,), (2.0,))
+
+
+def test_frame_refuses_shifted_gates():
+    device = tables.DEVICES[PFET]
+    raw = synthetic_run(device)
+    raw["v-sweep"] += 1e-6
+    with pytest.raises(ngspice.SimulationError, match="not the table's grid"):
+        tables.frame(device, ngspice.Corner("tt", "tt", 3.3, 27), raw, (0.5,), (2.0,))
+
+
+def test_drain_points_step_away_from_zero():
+    points = tables.drain_points(tables.DEVICES[NFET]).reshape(-1, 2)
+    assert np.all(np.abs(points[:, 1]) > np.abs(points[:, 0]))
+    assert np.all(np.sign(points[:, 1]) == np.sign(points[:, 0]))
+    assert np.abs(points[:, 1] - points[:, 0]).max() == pytest.approx(1e-3)
+    assert points[len(points) // 2] == pytest.approx([1e-3, 1.01e-3])
+
+
 # second simulation: device, VGS, VDS (pfet as magnitudes)
 POINTS = [
     (NFET, 3.3, 0.1),
     (NFET, 1.5, 2.0),
     (NFET, 3.0, -0.01),
+    (NFET, 2.5, 1.0),
+    (NFET, 3.3, 1.25),
+    (NFET, 1.0, 6.5),
     (PFET, 3.3, 0.1),
     (PFET, 1.5, 2.0),
+    (PFET, 3.3, 1.5),
 ]
 STEP = 1e-3
 
@@ -50,8 +105,9 @@ def operating_points(tmp_path_factory):
             control += [f"alter vg{suffix} dc = {vgs:.6g}", f"alter vd{suffix} dc = {vds:.6g}", "op",
                         f"let {name}_{label} = {ammeter}", f"print {name}_{label}"]
             names.append(f"{name}_{label}")
-        control += [f"let {name}_cgg = @m.x{suffix}.msky130_fd_pr__{device}[cgg]", f"print {name}_cgg"]
-        names.append(f"{name}_cgg")
+            if label == "id":
+                control += [f"let {name}_cgg = @m.x{suffix}.msky130_fd_pr__{device}[cgg]", f"print {name}_cgg"]
+                names.append(f"{name}_cgg")
         control.append("destroy all")
     text = (CASES / "op_point.sp").read_text().replace("{library}", str(library)).replace("{control}", "\n".join(control))
     result = ngspice.simulate(ngspice.Run("op_point", text, values=tuple(names)), tmp_path_factory.mktemp("op"))
@@ -131,9 +187,60 @@ def test_table_shape(built):
 
 def test_truncated_run_is_refused():
     device = tables.DEVICES[PFET]
-    raw = pd.DataFrame({"v-sweep": [0.0, 0.01], "v(d)": [-0.001, -0.001], "i(vm1)": [0.0, 1e-12]})
+    raw = synthetic_run(device).iloc[:-1]
     with pytest.raises(ngspice.SimulationError, match="rows, expected"):
-        tables.frame(device, ngspice.Corner("tt", "tt", 3.3, 27), raw, (0.5,), (8.0,))
+        tables.frame(device, ngspice.Corner("tt", "tt", 3.3, 27), raw, (0.5,), (2.0,))
+
+
+def synthetic_run(device, drain_column=None):
+    """A run of one 2 um device with ID = 3e-5 VGS^2 + 2e-4 VDS, in the deck's order."""
+    vgs = tables.vgs_grid()
+    drains = tables.drain_points(device)
+    gate = np.tile(vgs, len(drains))
+    drain = np.repeat(drains, len(vgs))
+    current = 3e-5 * gate ** 2 + 2e-4 * drain
+    return pd.DataFrame({
+        "v-sweep": gate,
+        "v(d)": device.polarity * (drain if drain_column is None else drain_column(drain)),
+        "i(vm1)": current,
+        f"@m.x1.m{device.subcircuit}[cgg]": 4e-15 + 0 * gate,
+    })
+
+
+@pytest.mark.parametrize("model", [NFET, PFET])
+def test_frame_derivatives_and_scaling(model):
+    device = tables.DEVICES[model]
+    part = tables.frame(device, ngspice.Corner("tt", "tt", 3.3, 27), synthetic_run(device), (0.5,), (2.0,))
+    assert np.allclose(part.gds, 1e-4, rtol=1e-6)
+    assert np.allclose(part.gm, 3e-5 * part.vgs, rtol=1e-9, atol=1e-12)
+    assert np.allclose(part.id, 1.5e-5 * part.vgs ** 2 + 1e-4 * part.vds)
+    assert np.allclose(part.cgg, 2e-15)
+
+
+@pytest.mark.parametrize("drain_column, words", [
+    (lambda drain: 0 * drain + 0.1, "not the table's grid"),
+    (lambda drain: drain * 1.001, "not the table's grid"),
+])
+def test_frame_refuses_other_drain_points(drain_column, words):
+    device = tables.DEVICES[PFET]
+    with pytest.raises(ngspice.SimulationError, match=words):
+        tables.frame(device, ngspice.Corner("tt", "tt", 3.3, 27), synthetic_run(device, drain_column), (0.5,), (2.0,))
+
+
+def test_frame_refuses_shifted_gates():
+    device = tables.DEVICES[PFET]
+    raw = synthetic_run(device)
+    raw["v-sweep"] += 1e-6
+    with pytest.raises(ngspice.SimulationError, match="not the table's grid"):
+        tables.frame(device, ngspice.Corner("tt", "tt", 3.3, 27), raw, (0.5,), (2.0,))
+
+
+def test_drain_points_step_away_from_zero():
+    points = tables.drain_points(tables.DEVICES[NFET]).reshape(-1, 2)
+    assert np.all(np.abs(points[:, 1]) > np.abs(points[:, 0]))
+    assert np.all(np.sign(points[:, 1]) == np.sign(points[:, 0]))
+    assert np.abs(points[:, 1] - points[:, 0]).max() == pytest.approx(1e-3)
+    assert points[len(points) // 2] == pytest.approx([1e-3, 1.01e-3])
 
 
 # second simulation
@@ -148,10 +255,10 @@ def test_table_equals_operating_point(built, operating_points, index):
     current = values["id"] / WIDTH
     gm = (values["gm_up"] - values["gm_down"]) / (2 * STEP) / WIDTH
     gds = (values["gds_up"] - values["gds_down"]) / (2 * STEP) / WIDTH
-    assert row.id.iloc[0] == pytest.approx(current, rel=1e-5)
-    assert row.cgg.iloc[0] == pytest.approx(values["cgg"] / WIDTH, rel=1e-5)
-    assert row.gm.iloc[0] == pytest.approx(gm, rel=0.01)
-    assert row.gds.iloc[0] == pytest.approx(gds, rel=0.01)
+    assert row.id.iloc[0] == pytest.approx(current, rel=1e-5, abs=0)
+    assert row.cgg.iloc[0] == pytest.approx(values["cgg"] / WIDTH, rel=1e-5, abs=0)
+    assert row.gm.iloc[0] == pytest.approx(gm, rel=0.01, abs=0)
+    assert row.gds.iloc[0] == pytest.approx(gds, rel=0.01, abs=0)
 
 
 # lookup
