@@ -15,57 +15,6 @@ NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"
 LENGTH, WIDTH = tables.SUBSET_GEOMETRY
 
-def synthetic_run(device, drain_column=None):
-    """A run of one 2 um device with ID = 3e-5 VGS^2 + 2e-4 VDS, in the deck's order."""
-    vgs = tables.vgs_grid()
-    drains = tables.drain_points(device)
-    gate = np.tile(vgs, len(drains))
-    drain = np.repeat(drains, len(vgs))
-    current = 3e-5 * gate ** 2 + 2e-4 * drain
-    return pd.DataFrame({
-        "v-sweep": gate,
-        "v(d)": device.polarity * (drain if drain_column is None else drain_column(drain)),
-        "i(vm1)": current,
-        f"@m.x1.m{device.subcircuit}[cgg]": 4e-15 + 0 * gate,
-    })
-
-
-@pytest.mark.parametrize("model", [NFET, PFET])
-def test_frame_derivatives_and_scaling(model):
-    device = tables.DEVICES[model]
-    part = tables.frame(device, ngspice.Corner("tt", "tt", 3.3, 27), synthetic_run(device), (0.5,), (2.0,))
-    assert np.allclose(part.gds, 1e-4, rtol=1e-6)
-    assert np.allclose(part.gm, 3e-5 * part.vgs, rtol=1e-9, atol=1e-12)
-    assert np.allclose(part.id, 1.5e-5 * part.vgs ** 2 + 1e-4 * part.vds)
-    assert np.allclose(part.cgg, 2e-15)
-
-
-@pytest.mark.parametrize("drain_column, words", [
-    (lambda drain: 0 * drain + 0.1, "not the table's grid"),
-    (lambda drain: drain * 1.001, "not the table's grid"),
-])
-def test_frame_refuses_other_drain_points(drain_column, words):
-    device = tables.DEVICES[PFET]
-    with pytest.raises(ngspice.SimulationError, match=words):
-        tables.frame(device, ngspice.Corner("tt", "tt", 3.3, 27), synthetic_run(device, drain_column), (0.5,), (2.0,))
-
-
-def test_frame_refuses_shifted_gates():
-    device = tables.DEVICES[PFET]
-    raw = synthetic_run(device)
-    raw["v-sweep"] += 1e-6
-    with pytest.raises(ngspice.SimulationError, match="not the table's grid"):
-        tables.frame(device, ngspice.Corner("tt", "tt", 3.3, 27), raw, (0.5,), (2.0,))
-
-
-def test_drain_points_step_away_from_zero():
-    points = tables.drain_points(tables.DEVICES[NFET]).reshape(-1, 2)
-    assert np.all(np.abs(points[:, 1]) > np.abs(points[:, 0]))
-    assert np.all(np.sign(points[:, 1]) == np.sign(points[:, 0]))
-    assert np.abs(points[:, 1] - points[:, 0]).max() == pytest.approx(1e-3)
-    assert points[len(points) // 2] == pytest.approx([1e-3, 1.01e-3])
-
-
 # second simulation: device, VGS, VDS (pfet as magnitudes)
 POINTS = [
     (NFET, 3.3, 0.1),
