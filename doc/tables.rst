@@ -103,6 +103,8 @@ For each geometry we take the sigma of the threshold difference of a pair and of
 
 The kit gives these devices a threshold mismatch only. Each instance gets a ``delvto`` of sw_mm_vth0 / sqrt(W L), with sw_mm_vth0 = 8.2 mV um for the nfet and 12 mV um for the pfet in ``models_global.spice``. A pair therefore has sigma(dVT) = sqrt(2) sw_mm_vth0 / sqrt(W L). At W = 1 um and L = 0.5 um that is 16.40 mV for the nfet and 24.00 mV for the pfet. The fit gives 17.50 mV and 22.43 mV (ratios 1.067 and 0.935), and the command fails when a ratio falls outside 0.8 to 1.2. A factor of 2 or of sqrt(2) in the fit or in the hand calculation is caught. The kit has no current-factor term, so A_beta is only what the extraction couples in from the threshold shift through mobility degradation. It is small, but the sizing should not read it as a measured mirror mismatch.
 
+The tables and the kit's figure together give the current mismatch of a single device as (gm/ID) sigma(VT). For W = 1 um and L = 0.5 um at VGS = 1.2 V and VDS = 1 V, the tables give gm/ID = 4.07 V^-1 at tt, so the current sigma is 4.07 x 8.2 mV / sqrt(0.5) = 4.7 %. The plan measured 5.2 % there with 30 samples, whose own sigma is about 13 % of the figure.
+
 Run time
 --------
 
