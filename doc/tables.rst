@@ -27,7 +27,7 @@ A table row holds ID, gm, gds and Cgg per um of width. ID and Cgg come from ngsp
 
 gm is the central difference along the 10 mV gate grid. gds is not taken across the drain grid, because its steps of up to 0.25 V read 7 % to 12 % high at the knee between triode and saturation. Each drain point is swept a second time, 1 % further from zero (at most 1 mV), and gds is the difference of the two sweeps.
 
-The negative half of the nfet table is the sensed device of the switch: MB conducts from COM to B with its gate at VDDG and B below COM. The gate and body stay referred to the source terminal (COM), as they are in the circuit. Beyond about -0.5 V the drain junction is forward biased and its current dominates ID, which is what the switch would see too.
+The negative half of the nfet table is the sensed device of the switch: MB conducts from COM to B with its gate at VDDG and B below COM. The gate and body stay referred to the source terminal (COM), as they are in the circuit. From about -0.5 V the drain junction conducts, and at -1 V its current is about 3.5 times the channel's (W = 1 um, L = 0.5 um, VGS = 3.3 V, tt). ID includes it, as the switch would see it too.
 
 The tables are pandas frames pickled to ``build/tables/nfet_g5v0d10v5.pkl`` and ``build/tables/pfet_g5v0d10v5.pkl``. ``skims.tables.lookup`` interpolates one quantity linearly in VGS and VDS and refuses any point outside the grid, including |VDS| below 1 mV. Three views serve the sizing:
 
