@@ -95,8 +95,12 @@ def find_corner(corners, name):
     raise SpecError(f"no corner named {name!r} (the corners are {', '.join(c.name for c in corners)})")
 
 
+def kit_models():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+
+
 def kit_library():
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    path = kit_models() / "sky130.lib.spice"
     if not path.is_file():
         raise SimulationError(f"the kit's model library {path} is missing (is PDK_ROOT set?)")
     return path
@@ -251,7 +255,7 @@ def say(line):
 
 
 def default_jobs():
-    return max(1, int(os.environ.get("SKIMS_JOBS", 0)) or len(os.sched_getaffinity(0)))
+    return len(os.sched_getaffinity(0))
 
 
 def simulate_all(runs, root, jobs=None, progress=None):

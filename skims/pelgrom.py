@@ -1,7 +1,6 @@
 import dataclasses
 import json
 import math
-import os
 import re
 from pathlib import Path
 
@@ -132,10 +131,6 @@ class Fit:
     coefficient: float
     residuals: tuple
 
-    @property
-    def worst_residual(self):
-        return max(self.residuals, key=abs)
-
 
 def fit(inverse_root_area, sigma):
     """Least squares of sigma = A / sqrt(W L) through the origin. A is in the unit of sigma times um."""
@@ -153,8 +148,7 @@ def fit(inverse_root_area, sigma):
 
 def kit_parameter(model):
     """The kit's threshold mismatch of one device, sigma of a single device times sqrt(W L), in V um."""
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "continuous",
-                "models_global.spice")
+    path = ngspice.kit_models() / "continuous" / "models_global.spice"
     return read_kit_parameter(path, f"sw_mm_vth0_sky130_fd_pr__{model}")
 
 

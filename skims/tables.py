@@ -289,13 +289,10 @@ def summary(tables, corners, l_um=0.5, w_um=8.0, vds=0.01, gates=(3.0, 3.3)):
     lines.append("corner      " + "".join(f"VGS {gate:.1f} V       " for gate in gates))
     at_first_gate = {}
     for corner in corners:
-        cells = []
-        for gate in gates:
-            forward = ron_width(table, model, corner.name, l_um, w_um, vds)[gate]
-            reverse = ron_width(table, model, corner.name, l_um, w_um, -vds)[gate]
-            cells.append(f"{forward / 1e3:5.2f} / {abs(reverse) / 1e3:5.2f}    ")
-            if gate == gates[0]:
-                at_first_gate[corner.name] = forward
+        forward = ron_width(table, model, corner.name, l_um, w_um, vds)
+        reverse = ron_width(table, model, corner.name, l_um, w_um, -vds)
+        cells = [f"{forward[gate] / 1e3:5.2f} / {abs(reverse[gate]) / 1e3:5.2f}    " for gate in gates]
+        at_first_gate[corner.name] = forward[gates[0]]
         lines.append(f"{corner.name:<12}" + "".join(cells))
     name, value = worst(at_first_gate)
     lines.append(f"highest at VGS {gates[0]:.1f} V: {name}, {value / 1e3:.2f} kOhm um")

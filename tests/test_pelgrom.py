@@ -63,11 +63,6 @@ def test_fit_refuses(x, sigma, words):
         pelgrom.fit(x, sigma)
 
 
-@pytest.mark.parametrize("residuals, expected", [((0.5, -2.0, 1.0), -2.0), ((1.0, 2.0, -0.5), 2.0), ((-2.0, 0.5), -2.0)])
-def test_worst_residual_in_both_orders(residuals, expected):
-    assert pelgrom.Fit(1.0, residuals).worst_residual == expected
-
-
 # extraction
 
 def test_extract_threshold_near_the_true_one():
