@@ -12,12 +12,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: all tables pelgrom characterise benchmark schematic views rebuilt netlist layout signoff pytest test review lock clean
+.PHONY: all tables pelgrom characterise benchmark size schematic views rebuilt netlist layout signoff predictions pytest test review lock clean
 
 all:
 	$(MAKE) --no-print-directory characterise
 	$(MAKE) --no-print-directory views
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory predictions
 
 # Device tables and the mismatch fit
 tables:
@@ -34,6 +35,10 @@ benchmark:
 	@TIMEFORMAT="benchmark: tables took %R s"; time $(PYTHON) -m skims tables $(JOBS_FLAG) > /dev/null
 	@TIMEFORMAT="benchmark: pelgrom took %R s"; time $(PYTHON) -m skims pelgrom $(JOBS_FLAG) > /dev/null
 
+# Sizing of the limiter, from the tables and the mismatch fit
+size:
+	$(PYTHON) -m skims size $(JOBS_FLAG)
+
 # Generated views
 schematic:
 	$(PYTHON) -m skims schematic
@@ -41,18 +46,36 @@ schematic:
 views: netlist layout rebuilt
 
 rebuilt:
+	$(PYTHON) -m skims size --out build/views/design/limiter.json $(JOBS_FLAG)
 	$(PYTHON) -m skims schematic --out build/views/xschem
 
 # xschem can exit 1 without writing anything when HOME has no .xschem folder.
 # The -r flag keeps its messages on stdout when it runs without a terminal.
+# The kit's xschemrc empties XSCHEM_LIBRARY_PATH, so our own folder is appended
+# after it is read, and our cells are placed by their bare symbol names.
+# xschem exits 0 even when it cannot find a symbol, so the netlist is searched
+# for its IS MISSING comment.
+define xschem_netlist
+rm -f build/xschem/$(1).spice
+xschem -r -n -s -q -x --rcfile $(XSCHEMRC) \
+  --tcl 'set lvs_netlist 1; set top_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH {:$(CURDIR)/xschem}' \
+  -o build/xschem -N $(1).spice xschem/$(1).sch < /dev/null
+test -s build/xschem/$(1).spice || { echo "netlist: xschem wrote no build/xschem/$(1).spice" >&2; exit 1; }
+! grep -q 'IS MISSING' build/xschem/$(1).spice || { echo "netlist: xschem could not find a symbol of xschem/$(1).sch" >&2; exit 1; }
+for cell in $(2); do grep -q "^\.subckt $$cell " build/xschem/$(1).spice || { echo "netlist: no .subckt $$cell in build/xschem/$(1).spice" >&2; exit 1; }; done
+endef
+
+# The limiter is netlisted once the sizing step has written its design.
+LIMITER_CELLS := limiter power_stage bias sense_amp reference_amp error_amp reference comparison sense_copy
+
 netlist:
 	mkdir -p "$(HOME)/.xschem" build/xschem
-	rm -f build/xschem/power_stage.spice
-	xschem -r -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set lvs_netlist 1; set top_subckt 1; set undo_type memory' \
-	  -o build/xschem -N power_stage.spice xschem/power_stage.sch < /dev/null
-	test -s build/xschem/power_stage.spice || { echo "netlist: xschem wrote no build/xschem/power_stage.spice" >&2; exit 1; }
-	grep -q '^\.subckt power_stage ' build/xschem/power_stage.spice || { echo "netlist: no .subckt power_stage in build/xschem/power_stage.spice" >&2; exit 1; }
+	$(call xschem_netlist,power_stage,power_stage)
+	$(call xschem_netlist,limiter,$(LIMITER_CELLS))
+	$(call xschem_netlist,bias,bias)
+	$(call xschem_netlist,reference,reference reference_amp)
+	$(call xschem_netlist,comparison,comparison)
+	$(call xschem_netlist,sense_copy,sense_copy)
 
 # Magic exits 0 even when its script stops on a Tcl error, so its log is
 # searched for the error and the output files are checked.
@@ -69,15 +92,21 @@ layout:
 signoff:
 	signoff run signoff/limiter.toml
 
+# The sizing's predictions against the last sign-off run
+predictions:
+	$(PYTHON) -m skims predictions
+
 # Tests
 pytest:
 	$(PYTHON) -m pytest -q || { status=$$?; if [ $$status -eq 5 ]; then echo "pytest: no tests were collected" >&2; fi; exit $$status; }
 
+# The sizing tests read the full tables, so the characterisation comes first.
 test:
-	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory characterise
+	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory views
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory predictions
 
 # Review decks, outside make test
 review:

@@ -3,7 +3,7 @@ Testbenches
 
 Every bench is a plain ngspice deck in ``benches/`` that ``signoff`` runs on the extracted netlist at the six corners of the specification, and at tt_3v0 over 40 fixed-seed mismatch samples where a row asks for it. The gate supply is an ideal source between VDDG and COM, fed from ``{vdd}``. Each deck prints its figures as ``name = value``.
 
-The ``stage`` bench is the only one built so far. The others are planned, and each stands in ``signoff/pending`` until it exists. Their descriptions below include the rules that came out of the second review of the plan.
+The ``stage``, ``step`` and ``reference`` benches are built. The others are planned, and each stands in ``signoff/pending`` until it exists. Their descriptions below include the rules that came out of the second review of the plan. Until the limiter is laid out, its rows run on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -15,9 +15,12 @@ The ``stage`` bench is the only one built so far. The others are planned, and ea
    * - stage (built)
      - ``power_stage`` alone, COM at ground, both gates at VDDG, XA and XB held at COM by 0 V sources. A current source forces 1 mA and then 20 mA through the pair, each way.
      - ``ron_ab_ohm`` and ``ron_ba_ohm`` at 1 mA. ``ratio_ab_pct`` and ``ratio_ba_pct``, the sense ratio error (main current over sense current, over N, less 1) at 20 mA, sensed by SB from A to B and by SA from B to A.
-   * - step
-     - 50 Ohm load, source stepped from 0.5 V to 8 V in 100 ns at 5 us, SET at its nominal 0.80 V, each direction.
-     - ``limit_ab_ma``, ``limit_ba_ma`` at 60 us after the step, ``settle_ab_us``, ``settle_ba_us``, ``peak_ab_ratio``, ``peak_ba_ratio``, and the largest dip of A or B below COM.
+   * - step (built)
+     - ``limiter`` with a 50 Ohm load, source stepped from 0.5 V to 8 V in 100 ns at 5 us, SET at its nominal 0.80 V. A to B runs first, then B to A from the idle state again after a reset, so both directions see the same mismatch sample.
+     - ``limit_ab_ma``, ``limit_ba_ma`` at 60 us after the step, and the current 20 us and 120 us after it (``i20_ab_ma``, ``i120_ab_ma`` and the same from B to A), so a slow tail shows. ``settle_ab_us``, ``settle_ba_us``, the last entry into the 5 % band around the limit, counted from the step, or 121 us when the current leaves the band again. ``peak_ab_ratio``, ``peak_ba_ratio``. ``dip_mv``, the largest dip of A or B below COM from 20 us after the step, in either direction, held at 200 mV by ``internal_dip_mv`` so the sensed device's drain junction stays off at 125 C.
+   * - reference (built)
+     - The ``bias``, ``reference``, ``comparison`` and ``sense_copy`` cells alone. CA and CB are held at V(D) as the error amplifiers hold them. Two sense copies share a gate set by a diode-connected pass device at the nominal sense current (18.75 mA over N + 1). One copy has its drain at V(D), the other at COM like its pass device.
+     - ``mirror_error_pct``, I(MD) Rset / VSET - 1, with Rset taken as V(RN) over its current, so AR's offset is in it. ``copy_error_pct``, the first copy's current over the second's, less 1. Internal rows hold each within 0.6 % of the sizing's prediction at tt.
    * - step_l
      - As ``step`` with 10 mH in series with the load. Run at all six corners on the schematic before any layout.
      - ``limit_ab_ma``, ``limit_ba_ma``, ``settle_ab_us``, ``settle_ba_us``.

@@ -6,7 +6,7 @@ Every sizing step in skims reads two things from simulation: tables of the g5v0d
 Tables
 ------
 
-``python -m skims tables`` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 at the six corners of the specification, at L of 0.5, 1, 2 and 4 um and single-finger widths of 1 um and 8 um. Each device has the junction areas that the schematic gives a finger (0.29 um of diffusion on each side), its body on its source, and its own 0 V source in the drain, so the tabulated current is the drain terminal current.
+``python -m skims tables`` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 at the six corners of the specification, at L of 0.5, 1, 2, 4, 8 and 16 um and single-finger widths of 1 um and 8 um. The two longest lengths are for the limiter's mirrors and amplifier loads. Each device has the junction areas that the schematic gives a finger (0.29 um of diffusion on each side), its body on its source, and its own 0 V source in the drain, so the tabulated current is the drain terminal current.
 
 .. list-table:: Table grid
    :header-rows: 1

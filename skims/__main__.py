@@ -4,6 +4,8 @@ from pathlib import Path
 
 from skims import ngspice, params, schematic
 
+LIMITER_DESIGN = "design/limiter.json"
+
 
 def display_path(path):
     path = Path(path)
@@ -15,7 +17,17 @@ def display_path(path):
 
 def run_schematic(arguments):
     stage = params.load(arguments.params)
+    limiter_path = Path(arguments.limiter or LIMITER_DESIGN)
+    cells = None
+    if arguments.limiter or limiter_path.exists():
+        cells = schematic.load_limiter(limiter_path)
+
     for path in schematic.write(stage, arguments.out, source=display_path(arguments.params)):
+        print(f"wrote {path}")
+    if cells is None:
+        print(f"note: no {LIMITER_DESIGN} yet, so the limiter's cells were not drawn")
+        return
+    for path in schematic.write_limiter(cells, arguments.out, source=display_path(limiter_path)):
         print(f"wrote {path}")
 
 
@@ -54,6 +66,25 @@ def run_pelgrom(arguments):
     print("\n".join(pelgrom.summary(report)))
 
 
+def run_size(arguments):
+    from skims import sizing
+
+    design = sizing.build(arguments.limits, arguments.stage, arguments.tables, arguments.fit, arguments.runs,
+                          arguments.jobs)
+    sizing.write(design, arguments.out)
+    print(f"wrote {display_path(arguments.out)}")
+    print("\n".join(sizing.summary(design)))
+
+
+def run_predictions(arguments):
+    from skims.checks import predictions
+
+    lines, code = predictions.check(arguments.design, arguments.values, arguments.pending)
+    print("\n".join(lines))
+    if code:
+        sys.exit(code)
+
+
 def jobs(text):
     value = int(text)
     if value < 1:
@@ -65,8 +96,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m skims")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("schematic", help="write the xschem schematic and symbol of the power stage")
+    command = commands.add_parser("schematic", help="write the xschem schematics and symbols of the switch's cells")
     command.add_argument("--params", default="design/power_stage.json")
+    command.add_argument("--limiter", help=f"limiter design (default: {LIMITER_DESIGN}, skipped while it does not exist)")
     command.add_argument("--out", default="xschem")
     command.set_defaults(run=run_schematic)
 
@@ -85,6 +117,22 @@ def main(argv=None):
         command.add_argument("--out", default=out)
         command.add_argument("--jobs", type=jobs, default=None, help="ngspice runs side by side (default: every core)")
         command.set_defaults(run=run)
+    command = commands.add_parser("size", help="choose the limiter's ratios, Rset and matched devices")
+    command.add_argument("--limits", default=str(ngspice.LIMITS))
+    command.add_argument("--stage", default="design/power_stage.json")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--fit", default="build/pelgrom/fit.json")
+    command.add_argument("--runs", default="build/sizing")
+    command.add_argument("--out", default="design/limiter.json")
+    command.add_argument("--jobs", type=jobs, default=None, help="ngspice runs side by side (default: every core)")
+    command.set_defaults(run=run_size)
+
+    command = commands.add_parser("predictions", help="hold the sizing's predicted limits and sigma to the sign-off's")
+    command.add_argument("--design", default=LIMITER_DESIGN)
+    command.add_argument("--values", default="build/signoff/limiter/spec/values.csv")
+    command.add_argument("--pending", default="signoff/pending")
+    command.set_defaults(run=run_predictions)
+
     commands.choices["tables"].add_argument("--subset", help="also write the rows that the tests compare to this CSV file")
 
     arguments = parser.parse_args(argv)

@@ -1,10 +1,35 @@
+import json
 from pathlib import Path
 
-PORTS = ("A", "B", "GA", "GB", "XA", "XB", "COM", "VDDG")
+from skims import limiter
+
 XSCHEM_VERSION = "3.4.7"
-COLUMN_PITCH = 240
+COLUMNS = 6
+GAP = 120
+PORT_ROOM = 180
 PORT_PITCH = 40
-OUTLINE = ((-80, -60), (80, -60), (80, 60), (-80, 60))
+STUB = 40
+
+LEFT, RIGHT, UP, DOWN = (-1, 0), (1, 0), (0, -1), (0, 1)
+
+# lab_pin orientation that puts the text beyond the end of the stub
+LABEL_ORIENTATION = {LEFT: (0, 0), RIGHT: (0, 1), UP: (3, 1), DOWN: (3, 0)}
+
+# Pin positions of the kit symbols and the way each stub leaves its pin, in
+# the order the symbols netlist them. The resistor symbol lists M before P,
+# so the first net of a resistor goes on its lower pin.
+NFET_PINS = ((20, -30, UP), (-20, 0, LEFT), (20, 30, DOWN), (20, 0, RIGHT))
+PFET_PINS = ((20, 30, DOWN), (-20, 0, LEFT), (20, -30, UP), (20, 0, RIGHT))
+RESISTOR_PINS = ((0, 30, DOWN), (0, -30, UP), (-20, 0, LEFT))
+CAPACITOR_PINS = ((0, -30, UP), (0, 30, DOWN))
+KIT = {
+    "nfet_g5v0d10v5": ("mos", NFET_PINS),
+    "pfet_g5v0d10v5": ("mos", PFET_PINS),
+    "cap_mim_m3_1": ("cap", CAPACITOR_PINS),
+    **{model: ("res", RESISTOR_PINS) for model in limiter.RESISTOR_WIDTHS},
+}
+KIT_PARAMS = {"mos": ("L", "W", "nf", "mult"), "res": ("L", "mult"), "cap": ("W", "L", "MF")}
+COUNTS = ("nf", "mult", "MF")
 
 
 def number(value):
@@ -32,6 +57,53 @@ def devices(stage):
     )
 
 
+def power_stage_cell(stage):
+    size = {"l_um": stage.length_um, "w_um": stage.finger_width_um}
+    return limiter.Cell(stage.cell, limiter.PORTS["power_stage"], tuple(
+        limiter.mos(name, stage.model, drain, gate, source, body, size, fingers, copies=True)
+        for name, drain, gate, source, body, fingers in devices(stage)
+    ))
+
+
+def load_limiter(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not valid JSON ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("sizes"), dict):
+        raise ValueError(f"{path}: no sizes object")
+    try:
+        cells = limiter.cells(data["sizes"])
+    except KeyError as error:
+        raise ValueError(f"{path}: sizes: {error.args[0]!r} is missing") from None
+    except (TypeError, AttributeError) as error:
+        raise ValueError(f"{path}: sizes: malformed ({error})") from None
+
+    # kit symbols and their parameters
+    for cell in cells:
+        for element in cell.elements:
+            where = f"{path}: {cell.name} {element.name}"
+            if element.symbol in limiter.PORTS:
+                continue
+            if element.symbol not in KIT:
+                raise ValueError(f"{where}: {element.symbol!r} is not a kit symbol that we draw")
+            params = dict(element.params)
+            names = KIT_PARAMS[KIT[element.symbol][0]]
+            if tuple(params) != names:
+                raise ValueError(f"{where}: {element.symbol} takes {' '.join(names)}")
+            for key, value in params.items():
+                if key in COUNTS and (type(value) is not int or value <= 0):
+                    raise ValueError(f"{where}: {key} must be a positive integer, got {value!r}")
+                if type(value) not in (int, float) or value <= 0:
+                    raise ValueError(f"{where}: {key} must be a positive number, got {value!r}")
+    return cells
+
+
 def segment(x1, y1, x2, y2):
     # xschem saves each segment with its smaller end first, so a file it
     # loads and saves again stays byte-identical
@@ -47,82 +119,143 @@ def label(x, y, rotation, flip, name, net):
     return f"C {{devices/lab_pin.sym}} {x} {y} {rotation} {flip} {{name={name} sig_type=std_logic lab={net}}}\n"
 
 
-def transistor(stage, name, fingers, x):
+def box(ports):
+    """Half height of a cell's box and the end and direction of each of its pins."""
+    sides = [port for port in ports if port not in ("VDDG", "COM")]
+    rows = (len(sides) + 1) // 2
+    half = max(20 * rows, 60)
+    pins = {}
+    for index, port in enumerate(sides):
+        y = 40 * (index // 2) - 20 * (rows - 1)
+        pins[port] = (-100, y, LEFT) if index % 2 == 0 else (100, y, RIGHT)
+    if "VDDG" in ports:
+        pins["VDDG"] = (0, -half - 20, UP)
+    if "COM" in ports:
+        pins["COM"] = (0, half + 20, DOWN)
+    return half, pins
+
+
+def pins(element):
+    """Position, stub direction and net of each pin of an element."""
+    if element.kit:
+        positions = KIT[element.symbol][1]
+    else:
+        ends = box(limiter.PORTS[element.symbol])[1]
+        positions = [ends[port] for port in limiter.PORTS[element.symbol]]
+    return [(*position, net) for position, net in zip(positions, element.nets)]
+
+
+def reach(element):
+    """How far the stubs of an element reach left, right, up and down."""
+    ends = [(x + STUB * dx, y + STUB * dy) for x, y, (dx, dy), _ in pins(element)]
     return (
-        f"C {{sky130_fd_pr/{stage.model}.sym}} {x} 0 0 0 {{name={name}\n"
-        f"L={number(stage.length_um)}\n"
-        f"W={number(stage.finger_width_um)}\n"
-        "nf=1\n"
-        f"mult={fingers}\n"
-        "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\n"
-        "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
-        "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\n"
-        "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
-        "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\n"
-        "sa=0 sb=0 sd=0\n"
-        f"model={stage.model}\n"
-        "spiceprefix=X\n"
-        "}\n"
+        max(0, -min(x for x, _ in ends)),
+        max(0, max(x for x, _ in ends)),
+        max(0, -min(y for _, y in ends)),
+        max(0, max(y for _, y in ends)),
     )
 
 
-def schematic_text(stage, source):
+def grid(elements):
+    """Origin of each element, row by row in columns wide enough for their stubs and labels."""
+    spots = [divmod(index, COLUMNS) for index in range(len(elements))]
+    left, right, up, down = {}, {}, {}, {}
+    for (row, column), element in zip(spots, elements):
+        reach_left, reach_right, reach_up, reach_down = reach(element)
+        left[column] = max(left.get(column, 0), reach_left)
+        right[column] = max(right.get(column, 0), reach_right)
+        up[row] = max(up.get(row, 0), reach_up)
+        down[row] = max(down.get(row, 0), reach_down)
+
+    xs = [0]
+    for column in range(1, len(left)):
+        xs.append(xs[-1] + right[column - 1] + GAP + left[column])
+    ys = [0]
+    for row in range(1, len(up)):
+        ys.append(ys[-1] + down[row - 1] + GAP + up[row])
+    return [(xs[column], ys[row]) for row, column in spots], left[0]
+
+
+def kit_instance(element, x, y):
+    kind = KIT[element.symbol][0]
+    params = dict(element.params)
+    lines = [f"C {{sky130_fd_pr/{element.symbol}.sym}} {x} {y} 0 0 {{name={element.name}"]
+    if kind == "mos":
+        lines += [
+            f"L={number(params['L'])}",
+            f"W={number(params['W'])}",
+            f"nf={params['nf']}",
+            f"mult={params['mult']}",
+            "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"",
+            "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"",
+            "as=\"'int((nf+2)/2) * W/nf * 0.29'\"",
+            "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"",
+            "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"",
+            "sa=0 sb=0 sd=0",
+            f"model={element.symbol}",
+        ]
+    elif kind == "res":
+        lines += [f"L={number(params['L'])}", f"model={element.symbol}", f"mult={params['mult']}"]
+    else:
+        lines += [f"model={element.symbol}", f"W={number(params['W'])}", f"L={number(params['L'])}",
+                  f"MF={params['MF']}"]
+    lines += ["spiceprefix=X", "}"]
+    return "\n".join(lines) + "\n"
+
+
+def instance(element, x, y):
+    if element.kit:
+        return kit_instance(element, x, y)
+    # the kit symbols put X before the name through spiceprefix, and ours
+    # carry it in the name, so both netlist as limiter.spice writes them
+    return f"C {{{element.symbol}.sym}} {x} {y} 0 0 {{name=X{element.name}}}\n"
+
+
+def schematic_text(cell, source):
     wires = []
     symbols = []
     labels = []
+    origins, first_left = grid(cell.elements)
 
     # ports
-    for index, port in enumerate(PORTS):
-        y = -140 + PORT_PITCH * index
-        symbols.append(f"C {{devices/iopin.sym}} -{COLUMN_PITCH} {y} 0 1 {{name=p{index + 1} lab={port}}}\n")
+    for index, port in enumerate(cell.ports):
+        y = PORT_PITCH * index - PORT_PITCH * (len(cell.ports) - 1) // 2
+        symbols.append(f"C {{devices/iopin.sym}} {-first_left - PORT_ROOM} {y} 0 1 {{name=p{index + 1} lab={port}}}\n")
 
-    # transistors, one column each
-    for column, (name, drain, gate, source_net, body, fingers) in enumerate(devices(stage)):
-        x = COLUMN_PITCH * column
-        symbols.append(transistor(stage, name, fingers, x))
-        pins = (
-            (x + 20, -30, x + 20, -70, 3, 1, drain),
-            (x - 20, 0, x - 60, 0, 0, 0, gate),
-            (x + 20, 30, x + 20, 70, 3, 0, source_net),
-            (x + 20, 0, x + 60, 0, 0, 1, body),
-        )
-        for pin, (x1, y1, x2, y2, rotation, flip, net) in enumerate(pins):
+    # elements, each pin a stub to a label of its net
+    for element, (x, y) in zip(cell.elements, origins):
+        symbols.append(instance(element, x, y))
+        for pin_x, pin_y, direction, net in pins(element):
+            x1, y1 = x + pin_x, y + pin_y
+            x2, y2 = x1 + STUB * direction[0], y1 + STUB * direction[1]
             wires.append(wire(x1, y1, x2, y2, net))
-            labels.append(label(x2, y2, rotation, flip, f"l{4 * column + pin + 1}", net))
+            labels.append(label(x2, y2, *LABEL_ORIENTATION[direction], f"l{len(labels) + 1}", net))
 
     return header(source) + "G {}\nK {}\nV {}\nS {}\nE {}\n" + "".join(wires + symbols + labels)
 
 
-def symbol_text(source):
-    left = ("A", "GA", "XA")
-    right = ("B", "GB", "XB")
-    pins = {}
-    for index, port in enumerate(left):
-        pins[port] = (-100, -40 + 40 * index, -80, 0)
-    for index, port in enumerate(right):
-        pins[port] = (100, -40 + 40 * index, 80, 1)
-    pins["COM"] = (0, 80, 0, None)
-    pins["VDDG"] = (0, -80, 0, None)
-
+def symbol_text(ports, source):
+    half, ends = box(ports)
+    outline = ((-80, -half), (80, -half), (80, half), (-80, half))
     lines = []
     boxes = []
     texts = []
-    for port in PORTS:
-        x, y, inner, side = pins[port]
-        if side is None:
-            inner_y = 60 if y > 0 else -60
+    for port in ports:
+        x, y, (dx, dy) = ends[port]
+        if dy:
+            inner_y = y - 20 * dy
             lines.append(f"L 4 {segment(x, y, x, inner_y)} {{}}\n")
-            text_y = 40 if y > 0 else -57.5
+            text_y = inner_y - 20 if dy > 0 else inner_y + 2.5
             texts.append(f"T {{{port}}} {x} {text_y} 0 0 0.2 0.2 {{hcenter=true}}\n")
         else:
-            lines.append(f"L 4 {segment(x, y, inner, y)} {{}}\n")
-            text_x = inner + (5 if side == 0 else -5)
-            texts.append(f"T {{{port}}} {text_x} {y - 7.5} 0 {side} 0.2 0.2 {{}}\n")
+            inner_x = x - 20 * dx
+            lines.append(f"L 4 {segment(x, y, inner_x, y)} {{}}\n")
+            texts.append(f"T {{{port}}} {inner_x - 5 * dx} {y - 7.5} 0 {int(dx > 0)} 0.2 0.2 {{}}\n")
         boxes.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir=inout}}\n")
-    for corner, next_corner in zip(OUTLINE, OUTLINE[1:] + OUTLINE[:1]):
+    for corner, next_corner in zip(outline, outline[1:] + outline[:1]):
         lines.append(f"L 4 {segment(*corner, *next_corner)} {{}}\n")
     texts.append("T {@symname} 0 -20 0 0 0.3 0.3 {hcenter=true}\n")
-    texts.append("T {@name} 85 -80 0 0 0.2 0.2 {}\n")
+    texts.append(f"T {{@name}} 85 {-half - 20} 0 0 0.2 0.2 {{}}\n")
 
     return (
         header(source)
@@ -133,12 +266,20 @@ def symbol_text(source):
     )
 
 
-def write(stage, folder="xschem", source="design/power_stage.json"):
+def write_cell(cell, folder, source):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for suffix, text in ((".sch", schematic_text(stage, source)), (".sym", symbol_text(source))):
-        path = folder / f"{stage.cell}{suffix}"
+    for suffix, text in ((".sch", schematic_text(cell, source)), (".sym", symbol_text(cell.ports, source))):
+        path = folder / f"{cell.name}{suffix}"
         path.write_text(text)
         written.append(path)
     return written
+
+
+def write(stage, folder="xschem", source="design/power_stage.json"):
+    return write_cell(power_stage_cell(stage), folder, source)
+
+
+def write_limiter(cells, folder="xschem", source="design/limiter.json"):
+    return [path for cell in cells for path in write_cell(cell, folder, source)]

@@ -24,7 +24,7 @@ DEVICES = {
     "nfet_g5v0d10v5": Device("nfet_g5v0d10v5", 1, 8.0, True),
     "pfet_g5v0d10v5": Device("pfet_g5v0d10v5", -1, 3.6, False),
 }
-LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
+LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 WIDTHS_UM = (1.0, 8.0)
 MIN_LENGTH_UM = 0.5
 MIN_WIDTH_UM = 0.42

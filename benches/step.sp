@@ -1,0 +1,60 @@
+* step: 50 ohm load, source stepped from 0.5 V to 8 V at 5 us, A to B and then B to A
+
+* the whole block floats on COM; 1 GOhm keeps COM defined while the switch is off
+Rcom COM 0 1G
+Vsupply VDDG COM {vdd}
+Vset SET COM 0.8
+
+* ab = 1 drives A through the load with B at the bench ground; ba = 1 drives B
+* directly and the current returns from A through the load
+.param ab=1 ba=0
+Vsa sa 0 pwl(0 {0.5*ab} 5u {0.5*ab} 5.1u {8*ab})
+Vsb B 0 pwl(0 {0.5*ba} 5u {0.5*ba} 5.1u {8*ba})
+Rload sa A 50
+
+Xdut A B SET VDDG COM limiter
+
+.control
+set wr_singlescale
+tran 10n 126u
+
+* A to B
+let current = 1000 * (v(sa) - v(a)) / 50
+meas tran limit_ab_ma find current at=65u
+meas tran i20_ab_ma find current at=25u
+meas tran i120_ab_ma find current at=125u
+meas tran peak_ab_ma max current from=5u to=65u
+let peak_ab_ratio = peak_ab_ma / limit_ab_ma
+let error = abs(current / limit_ab_ma - 1)
+meas tran entry_ab when error=0.05 fall=last from=5u to=126u
+let outside = vecmax(error * (time gt entry_ab) * (time lt 125u))
+let settle_ab_us = (outside lt 0.05) ? (entry_ab - 5u) * 1e6 : 121
+let dip = 1000 * vecmax((v(com) - v(b)) * (time gt 25u))
+let other = 1000 * vecmax((v(com) - v(a)) * (time gt 25u))
+let dip_ab_mv = (dip gt other) ? dip : other
+print peak_ab_ratio settle_ab_us dip_ab_mv
+
+* B to A, from the idle state again
+alterparam ab=0
+alterparam ba=1
+reset
+tran 10n 126u
+let current = 1000 * (v(a) - v(sa)) / 50
+meas tran limit_ba_ma find current at=65u
+meas tran i20_ba_ma find current at=25u
+meas tran i120_ba_ma find current at=125u
+meas tran peak_ba_ma max current from=5u to=65u
+let peak_ba_ratio = peak_ba_ma / limit_ba_ma
+let error = abs(current / limit_ba_ma - 1)
+meas tran entry_ba when error=0.05 fall=last from=5u to=126u
+let outside = vecmax(error * (time gt entry_ba) * (time lt 125u))
+let settle_ba_us = (outside lt 0.05) ? (entry_ba - 5u) * 1e6 : 121
+let dip = 1000 * vecmax((v(com) - v(b)) * (time gt 25u))
+let other = 1000 * vecmax((v(com) - v(a)) * (time gt 25u))
+let dip_ba_mv = (dip gt other) ? dip : other
+print peak_ba_ratio settle_ba_us dip_ba_mv
+
+let dip_mv = (tran1.dip_ab_mv gt dip_ba_mv) ? tran1.dip_ab_mv : dip_ba_mv
+print dip_mv
+.endc
+.end

@@ -1,0 +1,206 @@
+"""The limiter's cells: a fixed topology that takes its numbers from the sizes in design/limiter.json."""
+import dataclasses
+
+PORTS = {
+    "limiter": ("A", "B", "SET", "VDDG", "COM"),
+    "bias": ("PBIAS", "VDDG", "COM"),
+    "sense_amp": ("INP", "INN", "OUT", "PBIAS", "VDDG", "COM"),
+    "reference_amp": ("INP", "INN", "OUT", "PBIAS", "VDDG", "COM"),
+    "error_amp": ("INP", "INN", "OUT", "PBIAS", "VDDG", "COM"),
+    "reference": ("SET", "IREF", "RB", "PBIAS", "VDDG", "COM"),
+    "comparison": ("D", "CA", "CB", "COM"),
+    "sense_copy": ("X", "C", "G", "VDDG"),
+    "power_stage": ("A", "B", "GA", "GB", "XA", "XB", "COM", "VDDG"),
+}
+
+# kit symbols and their pins, in the order of the kit's subcircuits
+KIT_PINS = {
+    "nfet_g5v0d10v5": ("D", "G", "S", "B"),
+    "pfet_g5v0d10v5": ("D", "G", "S", "B"),
+    "res_xhigh_po_0p35": ("P", "M", "B"),
+    "res_xhigh_po_0p69": ("P", "M", "B"),
+    "res_xhigh_po_1p41": ("P", "M", "B"),
+    "res_xhigh_po_2p85": ("P", "M", "B"),
+    "res_xhigh_po_5p73": ("P", "M", "B"),
+    "cap_mim_m3_1": ("c0", "c1"),
+}
+RESISTOR_WIDTHS = {"res_xhigh_po_0p35": 0.35, "res_xhigh_po_0p69": 0.69, "res_xhigh_po_1p41": 1.41,
+                   "res_xhigh_po_2p85": 2.85, "res_xhigh_po_5p73": 5.73}
+
+
+@dataclasses.dataclass(frozen=True)
+class Element:
+    name: str
+    symbol: str
+    nets: tuple
+    params: tuple = ()
+
+    @property
+    def kit(self):
+        return self.symbol in KIT_PINS
+
+    @property
+    def pins(self):
+        return KIT_PINS[self.symbol] if self.kit else PORTS[self.symbol]
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    elements: tuple
+
+
+def mos(name, model, drain, gate, source, body, size, fingers=None, copies=False):
+    # Fingers are drawn as nf of one device, not as m copies: the kit draws one
+    # threshold offset per instance, so m copies would share it and show the
+    # mismatch of a single finger. The power stage keeps its m copies, because
+    # its layout draws each finger as a device of its own.
+    count = size.get("fingers", 1) if fingers is None else fingers
+    if copies:
+        return Element(name, model, (drain, gate, source, body),
+                       (("L", size["l_um"]), ("W", size["w_um"]), ("nf", 1), ("mult", count)))
+    return Element(name, model, (drain, gate, source, body),
+                   (("L", size["l_um"]), ("W", size["w_um"] * count), ("nf", count), ("mult", 1)))
+
+
+def nfet(name, drain, gate, source, size, fingers=None):
+    return mos(name, "nfet_g5v0d10v5", drain, gate, source, "COM", size, fingers)
+
+
+def pfet(name, drain, gate, source, size, fingers=None):
+    return mos(name, "pfet_g5v0d10v5", drain, gate, source, "VDDG", size, fingers)
+
+
+def resistor(name, plus, minus, size):
+    return Element(name, size["model"], (plus, minus, "COM"), (("L", size["l_um"]), ("mult", 1)))
+
+
+def capacitor(name, top, bottom, size):
+    return Element(name, "cap_mim_m3_1", (top, bottom), (("W", size["w_um"]), ("L", size["l_um"]), ("MF", 1)))
+
+
+def instance(name, cell, *nets):
+    if len(nets) != len(PORTS[cell]):
+        raise ValueError(f"{name}: {cell} has {len(PORTS[cell])} ports, got {len(nets)} nets")
+    return Element(name, cell, tuple(nets))
+
+
+def amplifier(name, sizes):
+    """Symmetric OTA with a pfet input pair: OUT rises with INP and falls with INN."""
+    tail = sizes["bias"]["pfet"]
+    return Cell(name, PORTS[name], (
+        pfet("MT", "TAIL", "PBIAS", "VDDG", tail, sizes[name]["tail_fingers"]),
+        pfet("MI1", "N1", "INN", "TAIL", sizes[name]["input"]),
+        pfet("MI2", "N2", "INP", "TAIL", sizes[name]["input"]),
+        nfet("MD1", "N1", "N1", "COM", sizes[name]["load"]),
+        nfet("MD2", "N2", "N2", "COM", sizes[name]["load"]),
+        nfet("MM1", "P1", "N1", "COM", sizes[name]["load"], sizes[name]["output_fingers"]),
+        nfet("MM2", "OUT", "N2", "COM", sizes[name]["load"], sizes[name]["output_fingers"]),
+        pfet("MP1", "P1", "P1", "VDDG", sizes[name]["mirror"]),
+        pfet("MP2", "OUT", "P1", "VDDG", sizes[name]["mirror"]),
+    ))
+
+
+def bias(sizes):
+    size = sizes["bias"]
+    return Cell("bias", PORTS["bias"], (
+        resistor("RB", "VDDG", "NB", size["resistor"]),
+        nfet("MN1", "NB", "NB", "COM", size["nfet"]),
+        nfet("MN2", "PBIAS", "NB", "COM", size["nfet"]),
+        pfet("MP1", "PBIAS", "PBIAS", "VDDG", size["pfet"]),
+    ))
+
+
+def reference(sizes):
+    """SET copied onto Rset by AR and MR, and Iref mirrored out of IREF."""
+    return Cell("reference", PORTS["reference"], (
+        instance("AR", "reference_amp", "SET", "RN", "GR", "PBIAS", "VDDG", "COM"),
+        nfet("MR", "PR", "GR", "RN", sizes["reference_follower"]),
+        capacitor("CR", "GR", "COM", sizes["reference_cap"]),
+        resistor("RSET", "RN", "RB", sizes["rset"]),
+        pfet("MR1", "PR", "PR", "VDDG", sizes["reference_mirror"]),
+        pfet("MR2", "IREF", "PR", "VDDG", sizes["reference_mirror"]),
+    ))
+
+
+def comparison(sizes):
+    size = sizes["comparison"]
+    return Cell("comparison", PORTS["comparison"], (
+        nfet("MD", "D", "D", "COM", size, size["diode_fingers"]),
+        nfet("MCA", "CA", "D", "COM", size, size["copy_fingers"]),
+        nfet("MCB", "CB", "D", "COM", size, size["copy_fingers"]),
+    ))
+
+
+def sense_copy(sizes):
+    """The pass device of a sense path and its 1/k copy."""
+    return Cell("sense_copy", PORTS["sense_copy"], (
+        pfet("MP", "X", "G", "VDDG", sizes["sense_pass"]),
+        pfet("MK", "C", "G", "VDDG", sizes["sense_copy"]),
+    ))
+
+
+def limiter(sizes):
+    elements = [
+        instance("STAGE", "power_stage", "A", "B", "GA", "GB", "XA", "XB", "COM", "VDDG"),
+        instance("BIAS", "bias", "PBIAS", "VDDG", "COM"),
+
+        # AB holds XB at COM while MB conducts from A to B, and its copy feeds
+        # CA; AA does the same for MA into CB
+        instance("AB", "sense_amp", "XB", "COM", "SGB", "PBIAS", "VDDG", "COM"),
+        instance("PB", "sense_copy", "XB", "CA", "SGB", "VDDG"),
+        instance("AA", "sense_amp", "XA", "COM", "SGA", "PBIAS", "VDDG", "COM"),
+        instance("PA", "sense_copy", "XA", "CB", "SGA", "VDDG"),
+
+        instance("REF", "reference", "SET", "D", "COM", "PBIAS", "VDDG", "COM"),
+        instance("CMP", "comparison", "D", "CA", "CB", "COM"),
+    ]
+
+    # error amplifiers, each with a Miller R-C from its gate to its comparison
+    # node, and the lockout's clamp on the gate; the clamps' input UV is tied to
+    # COM until the lockout exists
+    for amp, node, gate, cap, zero, middle, clamp in (
+        ("EA", "CA", "GA", "CCA", "MZA", "ZA", "MUA"),
+        ("EB", "CB", "GB", "CCB", "MZB", "ZB", "MUB"),
+    ):
+        elements += [
+            instance(amp, "error_amp", "D", node, gate, "PBIAS", "VDDG", "COM"),
+            capacitor(cap, gate, middle, sizes["miller_cap"]),
+            nfet(zero, middle, "VDDG", node, sizes["zero_resistor"]),
+            nfet(clamp, gate, "COM", "COM", sizes["uv_clamp"]),
+        ]
+    return Cell("limiter", PORTS["limiter"], tuple(elements))
+
+
+def cells(sizes):
+    """The control cells and the limiter, lowest first."""
+    return (bias(sizes), amplifier("sense_amp", sizes), amplifier("reference_amp", sizes),
+            amplifier("error_amp", sizes), reference(sizes), comparison(sizes), sense_copy(sizes), limiter(sizes))
+
+
+def number(value):
+    return f"{value:.10g}"
+
+
+def spice_line(element):
+    nets = " ".join(element.nets)
+    if not element.kit:
+        return f"X{element.name} {nets} {element.symbol}"
+    params = dict(element.params)
+    if element.symbol.startswith("res_"):
+        return f"X{element.name} {nets} sky130_fd_pr__{element.symbol} L={number(params['L'])} mult=1 m=1"
+    if element.symbol == "cap_mim_m3_1":
+        return f"X{element.name} {nets} sky130_fd_pr__cap_mim_m3_1 W={number(params['W'])} L={number(params['L'])} m=1"
+    return (f"X{element.name} {nets} sky130_fd_pr__{element.symbol} L={number(params['L'])} W={number(params['W'])} "
+            f"nf={params['nf']} m={params['mult']}")
+
+
+def spice(cell_list):
+    """A plain SPICE netlist of the cells, as xschem's LVS netlist writes them."""
+    lines = []
+    for cell in cell_list:
+        lines.append(f".subckt {cell.name} {' '.join(cell.ports)}")
+        lines += [spice_line(element) for element in cell.elements]
+        lines.append(".ends")
+    return "\n".join(lines) + "\n"

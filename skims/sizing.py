@@ -1,0 +1,761 @@
+"""Chooses the limiter's ratios, Rset and matched devices from the specification and the tables."""
+import dataclasses
+import json
+import math
+import tomllib
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+
+from skims import ngspice, params, pelgrom, tables
+
+LIMIT_ROWS = {"ab": "limit_ab_ma", "ba": "limit_ba_ma"}
+NOMINAL_CORNER = "tt"
+MISMATCH_CORNER = "tt_3v0"
+
+# centre of the limit at tt and its nominal setting; the highest limit that the
+# 10 mH step still settles sits below the specification's ceiling
+NOMINAL_MA = 18.75
+VSET_V = 0.80
+SETTLE_CEILING_MA = 22.5
+IREF_UA = 5.0
+
+# the step bench's source and load at the limit
+STEP_SOURCE_V = 8.0
+STEP_LOAD_OHM = 50.0
+
+SIGMA_BUDGET_PCT = 4.0
+SIGMA_SHARES_PCT = {"sense_amp": 2.4, "sense_device": 0.5, "copy": 1.2, "comparison": 1.0,
+                    "reference_mirror": 0.9, "reference_amp": 0.4, "rset": 0.4}
+CORNER_BUDGET_PCT = 1.5
+CORNER_SHARES_PCT = {"sense_ratio": 0.4, "copy_and_mirror": 0.6, "comparison": 0.25, "reference_amp": 0.25}
+
+# lengths of the matched devices; every mirror in the limit path is at least 4 um long
+PASS_L_UM = 4.0
+COMPARISON_L_UM = 8.0
+REFERENCE_MIRROR_L_UM = 8.0
+AMP_INPUT_L_UM = 8.0
+AMP_LOAD_L_UM = 16.0
+RSET_MODEL = "res_xhigh_po_1p41"
+RSET_W_UM = 1.41
+LENGTH_GRID_UM = 0.005
+
+PASS_WIDTHS_UM = (1.0, 2.0, 4.0, 8.0)
+LARGEST_DIODE_FINGERS = 8
+COMPARISON_WIDTHS_UM = tuple(np.arange(1.0, 8.01, 0.5))
+REFERENCE_MIRROR_WIDTHS_UM = tuple(float(width) for width in range(1, 41))
+AMP_INPUT_WIDTHS_UM = tuple(float(width) for width in range(8, 97, 8))
+AMP_LOAD_WIDTHS_UM = (2.0, 4.0, 8.0, 16.0)
+REFERENCE_AMP_MIRROR_WIDTHS_UM = (8.0, 16.0)
+
+# An amplifier's input pair, with its gates at COM, must sit above its load
+# diodes. The tables hold the body at the source, so the pair's body effect
+# (its well is at VDDG) is margin on top of this.
+INPUT_HEADROOM_V = 0.0
+# drain voltage at which the input pairs' gm/ID is read
+INPUT_VDS_V = 0.5
+# closest that an amplifier's output may come to either rail
+OUTPUT_MARGIN_V = 0.05
+
+# Parts set for the first compensation and the bias, not chosen here: the error
+# amplifiers, the bias cell, MR, the compensation capacitors, the zero's nfet and
+# the lockout's gate clamps.
+FIXED = {
+    "reference_follower": {"w_um": 20.0, "l_um": 1.0, "fingers": 1},
+    "reference_cap": {"w_um": 40.0, "l_um": 40.0},
+    "miller_cap": {"w_um": 70.0, "l_um": 70.0},
+    "zero_resistor": {"w_um": 0.42, "l_um": 1.5, "fingers": 1},
+    "uv_clamp": {"w_um": 1.0, "l_um": 0.5, "fingers": 1},
+    "bias": {"resistor": {"model": "res_xhigh_po_0p35", "l_um": 175.0},
+             "nfet": {"w_um": 4.0, "l_um": 4.0}, "pfet": {"w_um": 4.0, "l_um": 4.0}},
+    "error_amp": {"input": {"w_um": 16.0, "l_um": 4.0}, "load": {"w_um": 4.0, "l_um": 4.0},
+                  "mirror": {"w_um": 4.0, "l_um": 4.0}, "tail_fingers": 2, "output_fingers": 4},
+}
+RESISTOR_LENGTHS_UM = (20.0, 200.0)
+RESISTOR_WIDTHS_UM = {"res_xhigh_po_0p35": 0.35, "res_xhigh_po_1p41": 1.41}
+
+
+class SizingError(ValueError):
+    pass
+
+
+# Specification and inputs
+
+def limit_window(path=ngspice.LIMITS):
+    """The limit rows' common window in mA, from the locked specification."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
+    lows, highs = [], []
+    for name in LIMIT_ROWS.values():
+        row = rows.get(name)
+        if row is None:
+            raise SizingError(f"{path}: no [[spec]] row {name}")
+        for key, found in (("min", lows), ("max", highs)):
+            value = row.get(key)
+            if type(value) not in (int, float):
+                raise SizingError(f"{path}: {name}.{key} must be a number, got {value!r}")
+            found.append(float(value))
+    low, high = max(lows), min(highs)
+    if low >= high:
+        raise SizingError(f"{path}: the limit rows leave no window ({low:g} mA to {high:g} mA)")
+    return low, high
+
+
+def load_fit(path):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+        return {model: float(data["devices"][model]["a_vt_mv_um"]) * 1e-3 for model in tables.DEVICES}
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read ({error.strerror}); run python -m skims pelgrom first") from None
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path}: cannot read A_VT of every device ({error!r})") from None
+
+
+def kit_resistor_mismatch():
+    """sw_mm of res_xhigh_po: the relative sigma of one resistor times sqrt(W L), from the kit."""
+    path = ngspice.kit_models() / "continuous" / "models_global.spice"
+    return pelgrom.read_kit_parameter(path, "sw_mm_sky130_fd_pr__res_xhigh_po")
+
+
+def resistor_run(corner):
+    lines = []
+    for model, width in RESISTOR_WIDTHS_UM.items():
+        for length in RESISTOR_LENGTHS_UM:
+            tag = f"{model}_{length:g}"
+            lines += [f"v{tag} p{tag} 0 {VSET_V:g}", f"x{tag} p{tag} 0 0 sky130_fd_pr__{model} L={length:g} mult=1 m=1"]
+    names = [f"r_{model}_{length:g}" for model in RESISTOR_WIDTHS_UM for length in RESISTOR_LENGTHS_UM]
+    lines += [".control", "op"]
+    for name in names:
+        tag = name[2:]
+        lines += [f"let {name} = {VSET_V:g} / -i(v{tag})", f"print {name}"]
+    lines += [".endc"]
+    return ngspice.Run(f"resistors_{corner.name}", ngspice.deck("resistors", corner, "\n".join(lines)), values=tuple(names))
+
+
+def resistor_lines(corners, root="build/sizing", jobs=None):
+    """R = slope L + offset of each resistor model at each corner, from two lengths in ngspice."""
+    results = ngspice.simulate_all([resistor_run(corner) for corner in corners], Path(root) / "runs", jobs=jobs)
+    lines = {}
+    for corner, result in zip(corners, results):
+        for model in RESISTOR_WIDTHS_UM:
+            short, long = (result.values[f"r_{model}_{length:g}"] for length in RESISTOR_LENGTHS_UM)
+            slope = (long - short) / (RESISTOR_LENGTHS_UM[1] - RESISTOR_LENGTHS_UM[0])
+            lines[corner.name, model] = (slope, short - slope * RESISTOR_LENGTHS_UM[0])
+    return lines
+
+
+# Devices from the tables
+
+def table_width(width):
+    return 8.0 if width >= math.sqrt(8.0) else 1.0
+
+
+@dataclasses.dataclass
+class Device:
+    """One model, corner and length of the tables, per um of width, biases as magnitudes."""
+    table: object
+    model: str
+    corner: str
+    l_um: float
+    w_um: float
+
+    def __post_init__(self):
+        vgs, vds, current = tables.grid(self.table, self.model, self.corner, self.l_um, table_width(self.w_um), "id")
+        _, _, gm = tables.grid(self.table, self.model, self.corner, self.l_um, table_width(self.w_um), "gm")
+        self.vgs = vgs
+        self.vds = vds
+        self.current = RegularGridInterpolator((vgs, vds), current)
+        self.gm = RegularGridInterpolator((vgs, vds), gm)
+        gates = vgs[vgs >= tables.VDS_MIN]
+        self.diagonal = (gates, self.current(np.column_stack([gates, gates])))
+
+    def id(self, vgs, vds):
+        return float(self.current([[vgs, vds]])[0])
+
+    def gm_over_id(self, vgs, vds):
+        return float(self.gm([[vgs, vds]])[0]) / self.id(vgs, vds)
+
+    def gate(self, density, vds):
+        """VGS that gives a current density at one VDS."""
+        column = self.current(np.column_stack([self.vgs, np.full(len(self.vgs), vds)]))
+        if not column[0] < density < column[-1]:
+            raise SizingError(f"{self.model} at {self.corner}, L = {self.l_um:g} um: {density * 1e6:.4g} uA/um "
+                              f"is outside the table at VDS = {vds:.3g} V")
+        return float(np.interp(density, column, self.vgs))
+
+    def diode(self, density):
+        """VGS of a diode-connected device at a current density."""
+        gates, currents = self.diagonal
+        if not currents[0] < density < currents[-1]:
+            raise SizingError(f"{self.model} at {self.corner}, L = {self.l_um:g} um: a diode cannot carry "
+                              f"{density * 1e6:.4g} uA/um within the table")
+        return float(np.interp(density, currents, gates))
+
+    def drain(self, density, vgs, reverse=False):
+        """|VDS| that gives a current density at one VGS, below 0.5 V, forward or in reverse."""
+        drains = np.geomspace(tables.VDS_MIN, 0.5, 400)
+        sign = -1 if reverse else 1
+        currents = sign * self.current(np.column_stack([np.full(len(drains), vgs), sign * drains]))
+        if not currents[0] < density < currents[-1]:
+            raise SizingError(f"{self.model} at {self.corner}: {density * 1e6:.4g} uA/um is outside the table "
+                              f"below 0.5 V at VGS = {vgs:g} V")
+        return float(np.interp(density, currents, drains))
+
+
+class Tables:
+    def __init__(self, root="build/tables"):
+        try:
+            self.frames = {model: tables.load(model, root) for model in tables.DEVICES}
+        except FileNotFoundError as error:
+            raise SizingError(str(error)) from None
+        except Exception as error:
+            raise SizingError(f"{root}: cannot read the tables ({error})") from None
+        self.cache = {}
+
+    def device(self, model, corner, l_um, w_um):
+        key = (model, corner, l_um, table_width(w_um))
+        if key not in self.cache:
+            try:
+                self.cache[key] = Device(self.frames[model], model, corner, l_um, w_um)
+            except (KeyError, ValueError) as error:
+                raise SizingError(f"tables: {error}") from None
+        return self.cache[key]
+
+
+def nfet(tables_, corner, l_um, w_um):
+    return tables_.device("nfet_g5v0d10v5", corner, l_um, w_um)
+
+
+def pfet(tables_, corner, l_um, w_um):
+    return tables_.device("pfet_g5v0d10v5", corner, l_um, w_um)
+
+
+# Arithmetic of the limit
+
+def limit_ma(total_ratio, iref_a, mirror_error, copy_error):
+    """(N + 1) k m Iref, with the reference mirror's and the copy's drain-voltage errors."""
+    return 1e3 * total_ratio * iref_a * (1 + mirror_error) / (1 + copy_error)
+
+
+def pair_sigma(a_vt, area_one, area_other):
+    """sigma(dVT) of two devices of unequal area, from the pair coefficient A_VT."""
+    return a_vt / math.sqrt(2) * math.sqrt(1 / area_one + 1 / area_other)
+
+
+def worst(values, highest=True):
+    """The key with the highest (or lowest) value, and the value."""
+    if not values:
+        raise SizingError("no values to pick the worst of")
+    key = (max if highest else min)(values, key=lambda name: values[name])
+    return key, values[key]
+
+
+def snap(value, grid=LENGTH_GRID_UM):
+    return round(round(value / grid) * grid, 6)
+
+
+@dataclasses.dataclass
+class Context:
+    corners: list
+    tables: Tables
+    a_vt: dict
+    resistors: dict
+    resistor_mismatch: float
+    stage: object
+    window: tuple
+    cache: dict = dataclasses.field(default_factory=dict)
+
+    def corner(self, name):
+        return ngspice.find_corner(self.corners, name)
+
+
+def bias_current(context, corner):
+    key = ("bias", corner.name)
+    if key not in context.cache:
+        context.cache[key] = solve_bias_current(context, corner)
+    return context.cache[key]
+
+
+def solve_bias_current(context, corner):
+    size = FIXED["bias"]
+    slope, offset = context.resistors[corner.name, size["resistor"]["model"]]
+    resistance = slope * size["resistor"]["l_um"] + offset
+    device = nfet(context.tables, corner.name, size["nfet"]["l_um"], size["nfet"]["w_um"])
+    low, high = 1e-8, corner.vdd / resistance
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if middle * resistance + device.diode(middle / size["nfet"]["w_um"]) < corner.vdd:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def amplifier_offset(context, corner, amp, tail_fingers):
+    """Input-referred sigma of the symmetric OTA's offset: its pair and its three mirror pairs."""
+    side = 0.5 * bias_current(context, corner) * tail_fingers
+    inputs, load, mirror = amp["input"], amp["load"], amp["mirror"]
+    input_device = pfet(context.tables, corner.name, inputs["l_um"], inputs["w_um"])
+    load_device = nfet(context.tables, corner.name, load["l_um"], load["w_um"])
+    mirror_device = pfet(context.tables, corner.name, mirror["l_um"], mirror["w_um"])
+
+    input_gate = input_device.gate(side / inputs["w_um"], INPUT_VDS_V)
+    load_gate = load_device.diode(side / load["w_um"])
+    mirror_gate = mirror_device.diode(side / mirror["w_um"])
+    gm_input = input_device.gm_over_id(input_gate, INPUT_VDS_V)
+    gm_load = load_device.gm_over_id(load_gate, load_gate)
+    gm_mirror = mirror_device.gm_over_id(mirror_gate, mirror_gate)
+
+    a_p = context.a_vt["pfet_g5v0d10v5"]
+    a_n = context.a_vt["nfet_g5v0d10v5"]
+    sigma_input = a_p / math.sqrt(inputs["w_um"] * inputs["l_um"])
+    sigma_load = a_n / math.sqrt(load["w_um"] * load["l_um"])
+    sigma_mirror = a_p / math.sqrt(mirror["w_um"] * mirror["l_um"])
+    sigma = math.sqrt(sigma_input ** 2 + 2 * (gm_load / gm_input * sigma_load) ** 2
+                      + (gm_mirror / gm_input * sigma_mirror) ** 2)
+    headroom = input_gate - load_gate
+    return sigma, headroom
+
+
+def amplifier_systematic(context, corner, amp, output_v):
+    """V(INP) - V(INN) at balance, from the unequal drain voltages of the OTA's three mirrors."""
+    side = 0.5 * bias_current(context, corner) * amp["tail_fingers"]
+    ratio = amp["output_fingers"]
+    inputs, load, mirror = amp["input"], amp["load"], amp["mirror"]
+    input_device = pfet(context.tables, corner.name, inputs["l_um"], inputs["w_um"])
+    load_device = nfet(context.tables, corner.name, load["l_um"], load["w_um"])
+    mirror_device = pfet(context.tables, corner.name, mirror["l_um"], mirror["w_um"])
+
+    load_density = side / load["w_um"]
+    load_gate = load_device.diode(load_density)
+    mirror_density = ratio * side / mirror["w_um"]
+    mirror_gate = mirror_device.diode(mirror_density)
+    upper_node = corner.vdd - mirror_gate
+    if not OUTPUT_MARGIN_V < output_v < corner.vdd - OUTPUT_MARGIN_V:
+        raise SizingError(f"amplifier at {corner.name}: its output must sit at {output_v:.3f} V, "
+                          f"within {OUTPUT_MARGIN_V} V of a rail")
+
+    # each mirror's output against its diode, per um at the same gate voltage
+    upper_load = load_device.id(load_gate, upper_node) / load_density - 1
+    output_load = load_device.id(load_gate, output_v) / load_density - 1
+    output_mirror = mirror_device.id(mirror_gate, corner.vdd - output_v) / mirror_density - 1
+    imbalance = upper_load + output_mirror - output_load
+
+    input_gate = input_device.gate(side / inputs["w_um"], INPUT_VDS_V)
+    return -imbalance / input_device.gm_over_id(input_gate, INPUT_VDS_V)
+
+
+@dataclasses.dataclass
+class Point:
+    """Operating point of one corner at its own limit."""
+    limit_ma: float
+    iref_a: float
+    rset_ohm: float
+    mirror_error: float
+    copy_error: float
+    sense_error: float
+    comparison_error: float
+    reference_error: float
+    comparison_gate_v: float
+    sensed_drop_v: float
+
+
+def sensed_drop(context, corner, current_a):
+    """Drop of the sensed device (N + 1 fingers, reverse, gate at VDDG) at a current."""
+    stage = context.stage
+    device = nfet(context.tables, corner.name, stage.length_um, stage.finger_width_um)
+    width = (stage.main_fingers + stage.sense_fingers) * stage.finger_width_um
+    return device.drain(current_a / width, corner.vdd, reverse=True)
+
+
+def on_resistance(context, corner, current_a=1e-3):
+    """MA forward (N fingers) and MB in reverse with SB beside it (N + 1), gates at VDDG."""
+    stage = context.stage
+    device = nfet(context.tables, corner.name, stage.length_um, stage.finger_width_um)
+    forward = device.drain(current_a / (stage.main_fingers * stage.finger_width_um), corner.vdd)
+    reverse = device.drain(current_a / ((stage.main_fingers + stage.sense_fingers) * stage.finger_width_um),
+                           corner.vdd, reverse=True)
+    return (forward + reverse) / current_a
+
+
+def regulating_gate(context, corner, current_a):
+    """Gate of the regulating device at the limit, 8 V across the switch into 50 Ohm."""
+    stage = context.stage
+    device = nfet(context.tables, corner.name, stage.length_um, stage.finger_width_um)
+    drain = STEP_SOURCE_V - STEP_LOAD_OHM * current_a
+    return device.gate(current_a / (stage.main_fingers * stage.finger_width_um), drain)
+
+
+def operating_point(context, corner, sizes, ratio, rset_l_um):
+    slope, offset = context.resistors[corner.name, RSET_MODEL]
+    rset = slope * rset_l_um + offset
+    vdd = corner.vdd
+    comparison = sizes["comparison"]
+    mirror = sizes["reference_mirror"]
+    passing = sizes["sense_pass"]
+    follower = sizes["reference_follower"]
+    comparison_device = nfet(context.tables, corner.name, comparison["l_um"], comparison["w_um"])
+    mirror_device = pfet(context.tables, corner.name, mirror["l_um"], mirror["w_um"])
+    pass_device = pfet(context.tables, corner.name, passing["l_um"], passing["w_um"])
+    follower_device = nfet(context.tables, corner.name, follower["l_um"], follower["w_um"])
+
+    # AR: MR's gate sits a VGS above SET (the tables hold no body effect)
+    iref = VSET_V / rset
+    source_gate = mirror_device.diode(iref / mirror["w_um"])
+    follower_gate = VSET_V + follower_device.gate(iref / (follower["w_um"] * follower.get("fingers", 1)),
+                                                  vdd - source_gate - VSET_V)
+    reference_offset = amplifier_systematic(context, corner, sizes["reference_amp"], follower_gate)
+    reference_error = -reference_offset / VSET_V
+    iref *= 1 + reference_error
+
+    mirror_error = copy_error = sense_error = comparison_error = 0.0
+    for _ in range(4):
+        current = limit_ma(ratio["total"], iref, mirror_error, copy_error) * 1e-3
+        current *= (1 + sense_error) * (1 + comparison_error)
+        gate = comparison_device.diode(iref * (1 + mirror_error) / (comparison["diode_fingers"] * comparison["w_um"]))
+
+        density = iref / mirror["w_um"]
+        source_gate = mirror_device.diode(density)
+        mirror_error = mirror_device.id(source_gate, vdd - gate) / density - 1
+
+        sense = current / (ratio["n"] + 1)
+        density = sense / (passing["fingers"] * passing["w_um"])
+        pass_gate = pass_device.gate(density, vdd)
+        copy_error = pass_device.id(pass_gate, vdd - gate) / density - 1
+
+        # AB holds XB at COM + its offset, so the sense finger sees a larger drop
+        drop = sensed_drop(context, corner, current)
+        sense_offset = amplifier_systematic(context, corner, sizes["sense_amp"], vdd - pass_gate)
+        sense_error = -sense_offset / drop * ratio["n"] / (ratio["n"] + 1)
+
+        # EA holds CA at V(D) less its offset
+        error_offset = amplifier_systematic(context, corner, sizes["error_amp"],
+                                            regulating_gate(context, corner, current))
+        density = iref * (1 + mirror_error) / (comparison["diode_fingers"] * comparison["w_um"])
+        comparison_error = comparison_device.id(gate, gate - error_offset) / density - 1
+
+    current = limit_ma(ratio["total"], iref, mirror_error, copy_error) * (1 + sense_error) * (1 + comparison_error)
+    return Point(current, iref, rset, mirror_error, copy_error, sense_error, comparison_error, reference_error,
+                 gate, sensed_drop(context, corner, current * 1e-3))
+
+
+def sigma_terms(context, corner, sizes, ratio, point):
+    """Relative sigma of the limit from each matched group, in %."""
+    a_p = context.a_vt["pfet_g5v0d10v5"]
+    a_n = context.a_vt["nfet_g5v0d10v5"]
+    stage = context.stage
+    terms = {}
+
+    offset, _ = amplifier_offset(context, corner, sizes["sense_amp"], sizes["sense_amp"]["tail_fingers"])
+    terms["sense_amp"] = offset / point.sensed_drop_v
+
+    sensed = nfet(context.tables, corner.name, stage.length_um, stage.finger_width_um)
+    gain = sensed.gm_over_id(corner.vdd, -point.sensed_drop_v)
+    sense_area = stage.sense_fingers * stage.finger_width_um * stage.length_um
+    main_area = stage.main_fingers * stage.finger_width_um * stage.length_um
+    terms["sense_device"] = abs(gain) * pair_sigma(a_n, sense_area, main_area)
+
+    passing, copying = sizes["sense_pass"], sizes["sense_copy"]
+    device = pfet(context.tables, corner.name, passing["l_um"], passing["w_um"])
+    density = point.limit_ma * 1e-3 / (ratio["n"] + 1) / (passing["fingers"] * passing["w_um"])
+    gate = device.gate(density, corner.vdd)
+    terms["copy"] = device.gm_over_id(gate, corner.vdd) * pair_sigma(
+        a_p, copying["fingers"] * copying["w_um"] * copying["l_um"],
+        passing["fingers"] * passing["w_um"] * passing["l_um"])
+
+    comparison = sizes["comparison"]
+    device = nfet(context.tables, corner.name, comparison["l_um"], comparison["w_um"])
+    unit = comparison["w_um"] * comparison["l_um"]
+    terms["comparison"] = device.gm_over_id(point.comparison_gate_v, point.comparison_gate_v) * pair_sigma(
+        a_n, comparison["copy_fingers"] * unit, comparison["diode_fingers"] * unit)
+
+    mirror = sizes["reference_mirror"]
+    device = pfet(context.tables, corner.name, mirror["l_um"], mirror["w_um"])
+    gate = device.diode(point.iref_a / mirror["w_um"])
+    area = mirror["fingers"] * mirror["w_um"] * mirror["l_um"]
+    terms["reference_mirror"] = device.gm_over_id(gate, gate) * pair_sigma(a_p, area, area)
+
+    offset, _ = amplifier_offset(context, corner, sizes["reference_amp"], sizes["reference_amp"]["tail_fingers"])
+    terms["reference_amp"] = offset / VSET_V
+    terms["rset"] = context.resistor_mismatch / math.sqrt(RSET_W_UM * sizes["rset"]["l_um"])
+    return {name: 100 * value for name, value in terms.items()}
+
+
+def total_sigma(terms):
+    return math.sqrt(sum(value ** 2 for value in terms.values()))
+
+
+# Choices
+
+def fractions_below_one():
+    found = set()
+    for diode in range(2, LARGEST_DIODE_FINGERS + 1):
+        for copy in range(1, diode):
+            found.add(Fraction(copy, diode))
+    return sorted(found)
+
+
+def comparison_gate(context, corner, m):
+    """V(D) with unit comparison devices, close enough to set the copies' drain voltage while choosing."""
+    device = nfet(context.tables, corner.name, COMPARISON_L_UM, 1.0)
+    return device.diode(IREF_UA * 1e-6 / m.denominator)
+
+
+def spread(errors):
+    return 100 * (max(errors) - min(errors))
+
+
+def choose_ratio(context):
+    """Pass finger, m and k: the smallest m whose copy meets its mismatch share and half the corner share."""
+    mismatch = context.corner(MISMATCH_CORNER)
+    stage = context.stage
+    a_p = context.a_vt["pfet_g5v0d10v5"]
+    sense = NOMINAL_MA * 1e-3 / (stage.sense_ratio + 1)
+    for m in fractions_below_one():
+        for width in PASS_WIDTHS_UM:
+            copy_current = float(m) * IREF_UA * 1e-6
+            k = round(sense / copy_current)
+            if k < 2:
+                continue
+            density = sense / (k * width)
+            try:
+                device = pfet(context.tables, mismatch.name, PASS_L_UM, width)
+                gate = device.gate(density, mismatch.vdd)
+                sigma = 100 * device.gm_over_id(gate, mismatch.vdd) * pair_sigma(
+                    a_p, width * PASS_L_UM, k * width * PASS_L_UM)
+                errors = []
+                for corner in context.corners:
+                    device = pfet(context.tables, corner.name, PASS_L_UM, width)
+                    gate = device.gate(density, corner.vdd)
+                    errors.append(device.id(gate, corner.vdd - comparison_gate(context, corner, m)) / density - 1)
+            except SizingError:
+                continue
+            if sigma <= SIGMA_SHARES_PCT["copy"] and spread(errors) <= CORNER_SHARES_PCT["copy_and_mirror"]:
+                return width, m, k
+    raise SizingError(f"copy: no pass finger and m below 1 brings the copy's mismatch under "
+                      f"{SIGMA_SHARES_PCT['copy']} % at {mismatch.name} with its drain error within "
+                      f"{CORNER_SHARES_PCT['copy_and_mirror']} % over the corners")
+
+
+def choose_width(name, widths, sigma_of, share):
+    for width in widths:
+        if sigma_of(width) <= share:
+            return float(width)
+    raise SizingError(f"{name}: no width up to {widths[-1]:g} um meets its mismatch share of {share} % "
+                      f"and its corner share")
+
+
+def choose_comparison(context, m):
+    corner = context.corner(MISMATCH_CORNER)
+    a_n = context.a_vt["nfet_g5v0d10v5"]
+
+    def sigma_of(width):
+        device = nfet(context.tables, corner.name, COMPARISON_L_UM, width)
+        gate = device.diode(IREF_UA * 1e-6 / (m.denominator * width))
+        unit = width * COMPARISON_L_UM
+        return 100 * device.gm_over_id(gate, gate) * pair_sigma(a_n, m.numerator * unit, m.denominator * unit)
+
+    return choose_width("comparison", COMPARISON_WIDTHS_UM, sigma_of, SIGMA_SHARES_PCT["comparison"])
+
+
+def choose_reference_mirror(context, m):
+    """The narrowest mirror that meets its mismatch share, with its drain error within half the corner share."""
+    mismatch = context.corner(MISMATCH_CORNER)
+    a_p = context.a_vt["pfet_g5v0d10v5"]
+
+    def sigma_of(width):
+        errors = []
+        for corner in context.corners:
+            device = pfet(context.tables, corner.name, REFERENCE_MIRROR_L_UM, width)
+            density = IREF_UA * 1e-6 / width
+            gate = device.diode(density)
+            errors.append(device.id(gate, corner.vdd - comparison_gate(context, corner, m)) / density - 1)
+        if spread(errors) > CORNER_SHARES_PCT["copy_and_mirror"]:
+            return math.inf
+        device = pfet(context.tables, mismatch.name, REFERENCE_MIRROR_L_UM, width)
+        gate = device.diode(IREF_UA * 1e-6 / width)
+        area = width * REFERENCE_MIRROR_L_UM
+        return 100 * device.gm_over_id(gate, gate) * pair_sigma(a_p, area, area)
+
+    return choose_width("reference_mirror", REFERENCE_MIRROR_WIDTHS_UM, sigma_of, SIGMA_SHARES_PCT["reference_mirror"])
+
+
+def choose_amplifier(context, name, allowed_offset_v, mirror_widths=AMP_LOAD_WIDTHS_UM):
+    """Smallest input pair and mirrors whose offset fits, with headroom over the loads at every corner."""
+    candidates = []
+    for input_width in AMP_INPUT_WIDTHS_UM:
+        for load_width in AMP_LOAD_WIDTHS_UM:
+            for mirror_width in mirror_widths:
+                area = 2 * input_width * AMP_INPUT_L_UM + 4 * load_width * AMP_LOAD_L_UM + 2 * mirror_width * AMP_LOAD_L_UM
+                candidates.append((area, input_width, load_width, mirror_width))
+    for area, input_width, load_width, mirror_width in sorted(candidates):
+        amp = {"input": {"w_um": input_width, "l_um": AMP_INPUT_L_UM},
+               "load": {"w_um": load_width, "l_um": AMP_LOAD_L_UM},
+               "mirror": {"w_um": mirror_width, "l_um": AMP_LOAD_L_UM},
+               "tail_fingers": 1, "output_fingers": 1}
+        offset, _ = amplifier_offset(context, context.corner(MISMATCH_CORNER), amp, 1)
+        if offset > allowed_offset_v:
+            continue
+        if all(amplifier_offset(context, corner, amp, 1)[1] >= INPUT_HEADROOM_V for corner in context.corners):
+            return amp
+    raise SizingError(f"{name}: no input pair and mirrors in the search meet an offset of "
+                      f"{allowed_offset_v * 1e3:.3g} mV with {INPUT_HEADROOM_V} V of headroom at every corner")
+
+
+def size(context):
+    stage = context.stage
+    n = stage.sense_ratio
+    width, m, k = choose_ratio(context)
+    ratio = {"n": n, "k": k, "m": float(m), "total": (n + 1) * k * float(m)}
+
+    sizes = {
+        "sense_pass": {"w_um": width, "l_um": PASS_L_UM, "fingers": k},
+        "sense_copy": {"w_um": width, "l_um": PASS_L_UM, "fingers": 1},
+        "comparison": {"w_um": choose_comparison(context, m), "l_um": COMPARISON_L_UM,
+                       "diode_fingers": m.denominator, "copy_fingers": m.numerator},
+        "reference_mirror": {"w_um": choose_reference_mirror(context, m), "l_um": REFERENCE_MIRROR_L_UM, "fingers": 1},
+        **{key: value for key, value in FIXED.items() if key not in ("bias", "error_amp")},
+        "rset": {"model": RSET_MODEL, "l_um": 0.0},
+        "bias": FIXED["bias"],
+    }
+
+    nominal = context.corner(NOMINAL_CORNER)
+    mismatch = context.corner(MISMATCH_CORNER)
+    drop = sensed_drop(context, mismatch, NOMINAL_MA * 1e-3)
+    sizes["sense_amp"] = choose_amplifier(context, "sense_amp", SIGMA_SHARES_PCT["sense_amp"] / 100 * drop)
+    # AR's output must reach MR's gate, near VDDG at ss_hot, so its pfet mirror is kept wide
+    sizes["reference_amp"] = choose_amplifier(context, "reference_amp", SIGMA_SHARES_PCT["reference_amp"] / 100 * VSET_V,
+                                              REFERENCE_AMP_MIRROR_WIDTHS_UM)
+    sizes["error_amp"] = FIXED["error_amp"]
+
+    # Rset centres the limit at tt, with the mean of the copy and mirror errors folded in
+    slope, offset = context.resistors[nominal.name, RSET_MODEL]
+    length = (VSET_V / (IREF_UA * 1e-6) - offset) / slope
+    for _ in range(6):
+        point = operating_point(context, nominal, sizes, ratio, length)
+        length = ((slope * length + offset) * point.limit_ma / NOMINAL_MA - offset) / slope
+    sizes["rset"]["l_um"] = snap(length)
+    return sizes, ratio
+
+
+def predict(context, sizes, ratio):
+    nominal = operating_point(context, context.corner(NOMINAL_CORNER), sizes, ratio, sizes["rset"]["l_um"])
+    folded = (1 + nominal.mirror_error) / (1 + nominal.copy_error)
+    predictions = {}
+    for corner in context.corners:
+        point = operating_point(context, corner, sizes, ratio, sizes["rset"]["l_um"])
+        spread = (1 + point.mirror_error) / (1 + point.copy_error) / folded - 1
+        terms = {
+            "sense_ratio_pct": 100 * point.sense_error,
+            "copy_vsd_pct": 100 * point.copy_error,
+            "mirror_vsd_pct": 100 * point.mirror_error,
+            "copy_and_mirror_spread_pct": 100 * spread,
+            "comparison_pct": 100 * point.comparison_error,
+            "reference_amp_pct": 100 * point.reference_error,
+            "rset_corner_pct": 100 * (nominal.rset_ohm / point.rset_ohm - 1),
+        }
+        sigmas = sigma_terms(context, corner, sizes, ratio, point)
+        entry = {
+            "limit_ma": point.limit_ma,
+            "iref_ua": point.iref_a * 1e6,
+            "rset_ohm": point.rset_ohm,
+            "sensed_drop_mv": point.sensed_drop_v * 1e3,
+            "terms": terms,
+            "sigma_pct": total_sigma(sigmas),
+            "sigma_shares_pct": sigmas,
+            "ron_ohm": on_resistance(context, corner),
+        }
+        predictions[corner.name] = {direction: entry for direction in LIMIT_ROWS}
+    return predictions
+
+
+def check(context, predictions):
+    """Each corner term within its share, the limit inside the window at every corner, the sigma in budget."""
+    low, high = context.window
+    ceiling = min(high, SETTLE_CEILING_MA)
+    for name, entry in predictions.items():
+        point = entry["ab"]
+        terms = point["terms"]
+        for key, share in (("copy_and_mirror_spread_pct", CORNER_SHARES_PCT["copy_and_mirror"]),
+                           ("sense_ratio_pct", CORNER_SHARES_PCT["sense_ratio"]),
+                           ("comparison_pct", CORNER_SHARES_PCT["comparison"]),
+                           ("reference_amp_pct", CORNER_SHARES_PCT["reference_amp"])):
+            if abs(terms[key]) > share:
+                raise SizingError(f"{key[:-4]} at {name}: {terms[key]:+.2f} % is over its share of +-{share} %")
+    limits = {name: entry["ab"]["limit_ma"] for name, entry in predictions.items()}
+    lowest, value = worst(limits, highest=False)
+    if value < low:
+        raise SizingError(f"rset_corner at {lowest}: the limit falls to {value:.3f} mA, below the specification's "
+                          f"{low:g} mA ({predictions[lowest]['ab']['terms']['rset_corner_pct']:+.1f} % from Rset)")
+    highest, value = worst(limits, highest=True)
+    if value > ceiling:
+        raise SizingError(f"rset_corner at {highest}: the limit rises to {value:.3f} mA, above {ceiling:g} mA "
+                          f"({predictions[highest]['ab']['terms']['rset_corner_pct']:+.1f} % from Rset)")
+    sigma = predictions[MISMATCH_CORNER]["ab"]["sigma_pct"]
+    if sigma > SIGMA_BUDGET_PCT:
+        share, _ = worst(predictions[MISMATCH_CORNER]["ab"]["sigma_shares_pct"])
+        raise SizingError(f"sigma at {MISMATCH_CORNER}: {sigma:.2f} % is over {SIGMA_BUDGET_PCT} %, most from {share}")
+
+
+def rounded(value, digits=5):
+    if isinstance(value, dict):
+        return {key: rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, float):
+        return float(f"{value:.{digits}g}")
+    return value
+
+
+def build(limits=ngspice.LIMITS, stage_path="design/power_stage.json", tables_root="build/tables",
+          fit_path="build/pelgrom/fit.json", root="build/sizing", jobs=None):
+    window = limit_window(limits)
+    corners = ngspice.load_corners(limits)
+    for name in (NOMINAL_CORNER, MISMATCH_CORNER):
+        ngspice.find_corner(corners, name)
+    try:
+        stage = params.load(stage_path)
+    except params.ParameterError as error:
+        raise SizingError(str(error)) from None
+    context = Context(corners, Tables(tables_root), load_fit(fit_path), resistor_lines(corners, root, jobs),
+                      kit_resistor_mismatch(), stage, window)
+    sizes, ratio = size(context)
+    predictions = predict(context, sizes, ratio)
+    check(context, predictions)
+    return {
+        "status": "generated by python -m skims size from the specification, design/power_stage.json, the tables "
+                  "and the Pelgrom fit; do not edit by hand",
+        "nominal": {"limit_ma": NOMINAL_MA, "vset_v": VSET_V, "corner": NOMINAL_CORNER},
+        "ratio": rounded(ratio),
+        "sizes": rounded(sizes, 6),
+        "budgets": {"sigma_pct": SIGMA_BUDGET_PCT, "sigma_shares_pct": SIGMA_SHARES_PCT,
+                    "corner_pct": CORNER_BUDGET_PCT, "corner_shares_pct": CORNER_SHARES_PCT,
+                    "window_ma": list(window), "settle_ceiling_ma": SETTLE_CEILING_MA},
+        "predictions": rounded(predictions, 4),
+    }
+
+
+def write(design, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(design, indent=2) + "\n")
+
+
+def summary(design):
+    ratio = design["ratio"]
+    sizes = design["sizes"]
+    lines = [f"N = {ratio['n']:g}, k = {ratio['k']}, m = {ratio['m']:g}, (N + 1) k m = {ratio['total']:g}, "
+             f"Rset = {sizes['rset']['model']} L = {sizes['rset']['l_um']:g} um"]
+    for name, entry in design["predictions"].items():
+        point = entry["ab"]
+        lines.append(f"  {name:8s} limit {point['limit_ma']:.3f} mA, sigma {point['sigma_pct']:.2f} %, "
+                     f"copy {point['terms']['copy_vsd_pct']:+.2f} %, mirror {point['terms']['mirror_vsd_pct']:+.2f} %, "
+                     f"Ron {point['ron_ohm']:.2f} ohm")
+    return lines

@@ -1,0 +1,159 @@
+import csv
+import json
+import math
+import statistics
+from pathlib import Path
+
+import pytest
+
+from skims.__main__ import main
+from skims.checks import predictions
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+DESIGN = ROOT / "design" / "limiter.json"
+REAL_VALUES = ROOT / "tests" / "fixtures" / "limiter_values.csv"
+SMALL_DESIGN = CASES / "predictions_design.json"
+SMALL_VALUES = CASES / "predictions_values.csv"
+SMALL_SIGMA = "tt_3v0, sigma of 4 samples"
+
+
+def pending(folder, listed):
+    path = folder / "pending"
+    rows = ["# skims:predictions in a comment is no row", "skims:*    open items"]
+    if listed:
+        rows.append("skims:predictions    not met yet")
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def shifted(folder, factors):
+    """The small values file with some values scaled, keyed by (row, where)."""
+    with SMALL_VALUES.open(newline="") as handle:
+        records = list(csv.DictReader(handle))
+    for record in records:
+        record["value"] = repr(float(record["value"]) * factors.get((record["row"], record["where"]), 1.0))
+    path = folder / "values.csv"
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=predictions.COLUMNS)
+        writer.writeheader()
+        writer.writerows(records)
+    return path
+
+
+def run(capsys, values, pending_path, design=SMALL_DESIGN):
+    try:
+        code = main(["predictions", "--design", str(design), "--values", str(values), "--pending", str(pending_path)])
+    except SystemExit as exit:
+        code = exit.code
+    output = capsys.readouterr()
+    return code, output.out, output.err
+
+
+def compared(values, design=SMALL_DESIGN):
+    return predictions.compare(predictions.load_design(design), predictions.load_values(values), values)
+
+
+# real run
+
+def test_real_run(tmp_path, capsys):
+    design = json.loads(DESIGN.read_text())["predictions"]
+    with REAL_VALUES.open(newline="") as handle:
+        records = list(csv.DictReader(handle))
+    measured = {(record["row"], record["where"]): float(record["value"]) for record in records}
+    samples = {direction: [float(record["value"]) for record in records if record["row"] == f"limit_{direction}_ma_mc"]
+               for direction in ("ab", "ba")}
+
+    expected = []
+    for corner, entry in design.items():
+        bound = 1.0 if corner in ("tt", "tt_3v0") else 10.0
+        for direction in ("ab", "ba"):
+            error = measured[(f"limit_{direction}_ma", corner)] / entry[direction]["limit_ma"] - 1.0
+            expected.append(abs(error) * 100.0 <= bound)
+    sigmas = {"ab": measured[("limit_ab_sigma_ma", "tt_3v0, sigma of 40 samples")], "ba": statistics.stdev(samples["ba"])}
+    for direction, sigma in sigmas.items():
+        predicted = design["tt_3v0"][direction]["sigma_pct"] / 100.0 * statistics.fmean(samples[direction])
+        expected.append(abs(sigma / predicted - 1.0) * 100.0 <= 10.0)
+
+    assert [comparison.passed for comparison in compared(REAL_VALUES, DESIGN)] == expected
+    code, out, _ = run(capsys, REAL_VALUES, pending(tmp_path, listed=False), DESIGN)
+    assert code == (0 if all(expected) else 1)
+    assert out.splitlines()[-1].startswith("PASS" if all(expected) else "MISS")
+
+
+# bounds
+
+@pytest.mark.parametrize("row, where, factor, verdict", [
+    ("limit_ab_ma", "tt", 1.0031, "MISS"),
+    ("limit_ab_ma", "tt", 1.0029, "PASS"),
+    ("limit_ba_ma", "tt_3v0", 0.9969, "MISS"),
+    ("limit_ba_ma", "ss_hot", 1.101, "MISS"),
+    ("limit_ba_ma", "ss_hot", 1.099, "PASS"),
+    ("limit_ab_sigma_ma", SMALL_SIGMA, 1.101, "MISS"),
+    ("limit_ab_sigma_ma", SMALL_SIGMA, 1.099, "PASS"),
+])
+def test_bound(tmp_path, capsys, row, where, factor, verdict):
+    code, out, _ = run(capsys, shifted(tmp_path, {(row, where): factor}), pending(tmp_path, listed=False))
+    assert code == (1 if verdict == "MISS" else 0)
+    assert out.splitlines()[-1].startswith(verdict)
+
+
+# pending row
+
+def test_pending_row(tmp_path, capsys):
+    missed = shifted(tmp_path, {("limit_ab_ma", "tt"): 1.02})
+    listed = pending(tmp_path, listed=True)
+    code, out, _ = run(capsys, missed, listed)
+    assert code == 0 and out.splitlines()[-1] == f"MISS (listed in {listed} as skims:predictions)"
+
+    code, out, _ = run(capsys, missed, pending(tmp_path, listed=False))
+    assert code == 1
+
+    code, out, _ = run(capsys, SMALL_VALUES, pending(tmp_path, listed=True))
+    assert code == 0 and "can be dropped" in out.splitlines()[-1]
+
+
+# broken inputs
+
+@pytest.mark.parametrize("design, values, message", [
+    (CASES / "absent.json", SMALL_VALUES, "absent.json: cannot read"),
+    (SMALL_DESIGN, CASES / "absent.csv", "absent.csv: cannot read"),
+    (SMALL_DESIGN, CASES / "predictions_no_column.csv", "no netlist column"),
+    (SMALL_DESIGN, CASES / "predictions_no_row.csv", "no limit_ba_ma at ss_hot"),
+    (SMALL_DESIGN, CASES / "predictions_no_sigma.csv", "no limit_ab_sigma_ma rows at tt_3v0"),
+    (SMALL_DESIGN, CASES / "predictions_garbled.csv", "line 3: cannot read '2O.0' as a number"),
+], ids=["design_missing", "values_missing", "no_column", "no_row", "no_sigma", "garbled"])
+def test_broken_input(tmp_path, capsys, design, values, message):
+    code, out, err = run(capsys, values, pending(tmp_path, listed=True), design)
+    assert code == 2 and out == ""
+    assert err.count("\n") == 1 and message in err
+
+
+# reporting
+
+@pytest.mark.parametrize("tt, tt_3v0, worst", [
+    (1.002, 0.999, "worst: limit at tt A to B, +0.20 %"),
+    (1.001, 0.998, "worst: limit at tt_3v0 A to B, -0.20 %"),
+])
+def test_worst(tmp_path, capsys, tt, tt_3v0, worst):
+    values = shifted(tmp_path, {("limit_ab_ma", "tt"): tt, ("limit_ab_ma", "tt_3v0"): tt_3v0})
+    code, out, _ = run(capsys, values, pending(tmp_path, listed=False))
+    assert code == 0 and worst in out
+
+
+def test_sigma_conversion():
+    *_, ab, ba = compared(SMALL_VALUES)
+
+    # 2.5 % of the A-to-B samples' mean (18.5 + 19.5 + 20.5 + 19.5) / 4 = 19.5 mA
+    assert ab.predicted == pytest.approx(0.4875, rel=1e-9)
+
+    # 2.0 % of 19.5 mA against the B-to-A samples' spread, sqrt((0.25 + 0 + 0.25 + 0) / 3)
+    assert ba.predicted == pytest.approx(0.39, rel=1e-9)
+    assert ba.measured == pytest.approx(math.sqrt(0.5 / 3), rel=1e-9)
+
+
+def test_extracted_preferred(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(SMALL_VALUES.read_text() + "limit_ab_ma,tt,20.5,mA,extracted\n")
+    first = compared(values)[0]
+    assert (first.measured, first.netlist) == (20.5, "extracted")

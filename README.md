@@ -6,7 +6,9 @@ The tool is proved on two blocks. The first is a bidirectional switch of two com
 
 ## Status
 
-The power stage (`power_stage`) is drawn and signed off on its own rows: the pair's on resistance and the sense ratio error after rc extraction, at every corner and over 40 mismatch samples. Its finger sizes come from `design/power_stage.json`, a first cut written by hand. The characterisation layer is built: triode and gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at every corner of the specification, and Pelgrom coefficients fitted to fixed-seed mismatch runs (`doc/tables.rst`). The sizing, the rest of the limiter and the undervoltage lockout are not built yet. Every row, bench, cell, view and fault of the specification that is still missing stands in `signoff/pending` with its reason.
+The power stage (`power_stage`) is drawn and signed off on its own rows: the pair's on resistance and the sense ratio error after rc extraction, at every corner and over 40 mismatch samples. Its finger sizes come from `design/power_stage.json`, a first cut written by hand. The characterisation layer is built: triode and gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at every corner of the specification, and Pelgrom coefficients fitted to fixed-seed mismatch runs (`doc/tables.rst`).
+
+The limiter is sized and drawn as a schematic (`doc/sizing.rst`). `python -m skims size` chooses the sense ratio, Rset and the matched devices from the tables and writes `design/limiter.json` with its predictions, and the schematic writer draws the control cells and the `limiter` cell around the power stage. On the schematic the limit rows hold at the six corners (16.18 mA to 22.14 mA) and over 40 samples, and the resistive step settles within 7 us. The limiter has no layout yet, and the 10 mH step, the on resistance, quiescent, sweep and Coss benches and the undervoltage lockout are not built. Every row, bench, cell, view and fault of the specification that is still missing stands in `signoff/pending` with its reason.
 
 ## Tools
 
@@ -29,7 +31,7 @@ make
 make test
 ```
 
-`make` is the main job. It builds the device tables and the mismatch fit, netlists the committed schematic, builds the layout, writes a fresh copy of the generated views and then runs the sign-off. `make test` runs pytest first, then the same build and sign-off.
+`make` is the main job. It builds the device tables and the mismatch fit, netlists the committed schematics, builds the layout, sizes the limiter again and writes a fresh copy of the generated views, then runs the sign-off and compares the sizing's predictions with it. `make test` runs the same steps with pytest after the characterisation, because the sizing's tests read the full tables.
 
 The characterisation has targets of its own:
 
@@ -39,6 +41,9 @@ The characterisation has targets of its own:
 | `make pelgrom` | `python -m skims pelgrom` | `build/pelgrom/fit.json`, and A_VT and A_beta of each device |
 | `make characterise` | both | |
 | `make benchmark` | both, timed | the wall time of each |
+| `make size` | `python -m skims size` | `design/limiter.json`, from the tables and the fit |
+| `make schematic` | `python -m skims schematic` | the xschem views in `xschem/` |
+| `make predictions` | `python -m skims predictions` | the sizing's limit and sigma against the last sign-off run |
 
 ngspice runs go side by side, one thread each. `JOBS=N` sets how many run at once (every core by default).
 
