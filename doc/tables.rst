@@ -108,4 +108,4 @@ The tables and the kit's figure together give the current mismatch of a single d
 Run time
 --------
 
-``make benchmark`` builds both from scratch and prints the wall time of each. On this machine with 8 ngspice runs side by side it took 59 s for the tables (12 runs) and 8 s for the fit (8 runs). Pinned to two cores with ``JOBS=2`` it took 121 s and 20 s. Each run spends about 5 s loading the kit's models.
+``make benchmark`` builds both from scratch and prints the wall time of each. With four lengths in the tables and 8 ngspice runs side by side it took 59 s for the tables (12 runs) and 8 s for the fit (8 runs). Pinned to two cores with ``JOBS=2`` it took 121 s and 20 s. The tables now have six lengths, and one build of them with ``--jobs 6`` took 93 s while other simulations loaded the machine. ``make benchmark`` was not run again for six lengths. Each run spends about 5 s loading the kit's models.

@@ -52,14 +52,19 @@ class Corner:
     cap: str = "typ"
 
 
-def load_corners(path=LIMITS):
+def read_toml(path, failure=SpecError):
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except OSError as error:
-        raise SpecError(f"{path}: cannot read ({error.strerror})") from None
+        raise failure(f"{path}: cannot read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not valid TOML ({error})") from None
+        raise failure(f"{path}: not valid TOML ({error})") from None
+
+
+def load_corners(path=LIMITS):
+    path = Path(path)
+    data = read_toml(path)
 
     entries = data.get("corner")
     if not isinstance(entries, list) or not entries:

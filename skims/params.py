@@ -42,20 +42,25 @@ class PowerStage:
         return self.main_fingers // (2 * self.rows)
 
 
+def read_json(path, failure=ParameterError):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise failure(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        return json.loads(text)
+    except json.JSONDecodeError as error:
+        raise failure(f"{path}: not valid JSON ({error})") from None
+
+
 def load(path):
     path = Path(path)
 
     def fail(key, message):
         raise ParameterError(f"{path}: {key}: {message}")
 
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ParameterError(f"{path}: cannot read ({error.strerror})") from None
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise ParameterError(f"{path}: not valid JSON ({error})") from None
+    data = read_json(path)
     if not isinstance(data, dict):
         raise ParameterError(f"{path}: top level must be an object")
 

@@ -1,7 +1,6 @@
-import json
 from pathlib import Path
 
-from skims import limiter
+from skims import limiter, params
 
 XSCHEM_VERSION = "3.4.7"
 COLUMNS = 6
@@ -67,14 +66,7 @@ def power_stage_cell(stage):
 
 def load_limiter(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path}: not valid JSON ({error})") from None
+    data = params.read_json(path, ValueError)
     if not isinstance(data, dict) or not isinstance(data.get("sizes"), dict):
         raise ValueError(f"{path}: no sizes object")
     try:
@@ -92,11 +84,11 @@ def load_limiter(path):
                 continue
             if element.symbol not in KIT:
                 raise ValueError(f"{where}: {element.symbol!r} is not a kit symbol that we draw")
-            params = dict(element.params)
+            values = dict(element.params)
             names = KIT_PARAMS[KIT[element.symbol][0]]
-            if tuple(params) != names:
+            if tuple(values) != names:
                 raise ValueError(f"{where}: {element.symbol} takes {' '.join(names)}")
-            for key, value in params.items():
+            for key, value in values.items():
                 if key in COUNTS and (type(value) is not int or value <= 0):
                     raise ValueError(f"{where}: {key} must be a positive integer, got {value!r}")
                 if type(value) not in (int, float) or value <= 0:
@@ -178,14 +170,14 @@ def grid(elements):
 
 def kit_instance(element, x, y):
     kind = KIT[element.symbol][0]
-    params = dict(element.params)
+    values = dict(element.params)
     lines = [f"C {{sky130_fd_pr/{element.symbol}.sym}} {x} {y} 0 0 {{name={element.name}"]
     if kind == "mos":
         lines += [
-            f"L={number(params['L'])}",
-            f"W={number(params['W'])}",
-            f"nf={params['nf']}",
-            f"mult={params['mult']}",
+            f"L={number(values['L'])}",
+            f"W={number(values['W'])}",
+            f"nf={values['nf']}",
+            f"mult={values['mult']}",
             "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"",
             "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"",
             "as=\"'int((nf+2)/2) * W/nf * 0.29'\"",
@@ -195,10 +187,10 @@ def kit_instance(element, x, y):
             f"model={element.symbol}",
         ]
     elif kind == "res":
-        lines += [f"L={number(params['L'])}", f"model={element.symbol}", f"mult={params['mult']}"]
+        lines += [f"L={number(values['L'])}", f"model={element.symbol}", f"mult={values['mult']}"]
     else:
-        lines += [f"model={element.symbol}", f"W={number(params['W'])}", f"L={number(params['L'])}",
-                  f"MF={params['MF']}"]
+        lines += [f"model={element.symbol}", f"W={number(values['W'])}", f"L={number(values['L'])}",
+                  f"MF={values['MF']}"]
     lines += ["spiceprefix=X", "}"]
     return "\n".join(lines) + "\n"
 

@@ -2,7 +2,6 @@
 import dataclasses
 import json
 import math
-import tomllib
 from fractions import Fraction
 from pathlib import Path
 
@@ -86,12 +85,7 @@ class SizingError(ValueError):
 def limit_window(path=ngspice.LIMITS):
     """The limit rows' common window in mA, from the locked specification."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SizingError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    data = ngspice.read_toml(path, SizingError)
     rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
     lows, highs = [], []
     for name in LIMIT_ROWS.values():
