@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults found in the limiter plan before design work started. Each row gives the case that breaks the plan with its numbers, how severe it is, what we changed (or why nothing was changed), and the bench row or run that covers it. Coverage marked (planned) does not exist yet. At this step the ``power_stage`` cell and the ``stage`` bench with its internal rows are built, and every other bench and cell is still to come. The limits quoted are the specification's.
+This table keeps the faults found in the limiter plan before design work started. Each row gives the case that breaks the plan with its numbers, how severe it is, what we changed (or why nothing was changed), and the bench row or run that covers it. Coverage marked (planned) does not exist yet. At this step the ``power_stage`` cell is built and signed off, the limiter is sized and drawn as a schematic, and the ``stage``, ``step`` and ``reference`` benches run. Every other bench and cell is still to come. The limits quoted are the specification's.
 
 First review of the plan
 ------------------------
@@ -21,7 +21,7 @@ The plan was given to reviewers who had no part in it, together with the require
      - With one gate shared by MA and MB, the sensed device drops 0.30 V to 0.49 V at the limit. At ff, 125 C and 23.5 mA, B sits 0.49 V below COM, so the drain junction of MB conducts 1.6 mA that the sense device never sees, and the limit reads 25.1 mA.
      - high
      - Separate gates GA and GB, with one loop per direction that pulls down only the device that saturates. The sensed device keeps VDDG on its gate and drops 53 mV to 93 mV at 22 mA with 800 um. An n-well collector ring on VDDG surrounds the power array.
-     - ``power_stage`` cell (built). ``stage`` bench, ``internal_ron_ab_ohm`` and ``internal_ron_ba_ohm`` after extraction (built). ``step`` bench, dip of A or B below COM at every corner (planned). Limit rows after extraction (planned).
+     - ``power_stage`` cell (built). ``stage`` bench, ``internal_ron_ab_ohm`` and ``internal_ron_ba_ohm`` after extraction (built). ``step`` bench, dip of A or B below COM at every corner, held by ``internal_dip_mv`` on the schematic (built). Limit rows after extraction (planned).
    * - 2
      - With 10 mH the current can only rise as the load allows. At ff_hot with Rset 15 % low, a nominal of 20 mA becomes 23.5 mA, and even a perfect loop enters the 5 % band at 20.0 us. Any limit above 22.2 mA to 23.1 mA (depending on Ron) passes the limit rows and fails settling.
      - high
@@ -36,7 +36,7 @@ The plan was given to reviewers who had no part in it, together with the require
      - The pass device has its drain at COM and its 1/k copy about 0.9 V higher. The copy is 14 % to 19 % strong at L 0.5 um, 3 % at 1 um, and 7 % to 12 % at ff, 125 C for 2 um, which puts ff_hot at 24.6 mA to 25.4 mA.
      - high
      - The pass device and its copies are cascoded or at least 4 um long. The sizing predicts the copy error at each corner, and only its corner-independent part may be folded into k.
-     - Sizing prediction against the limit rows at every corner (planned).
+     - ``python -m skims size`` predicts the copy error at each corner and refuses a copy whose error moves more than its share, and ``python -m skims predictions`` compares each corner's predicted limit with the ``step`` bench (built, on the schematic).
    * - 5
      - A ramp from 3.3 V to 2.3 V can miss a threshold moved by the 15 % divider fault, and a missing crossing voided the run instead of failing the row. The direction of the move was not fixed either.
      - medium
@@ -96,7 +96,7 @@ A second reviewer read only the plan and the specification and simulated nothing
      - The limit budget does not close. The ±300 Ohm/sq corners of res_xhigh_po scale the limit by 0.870 to 1.176, so a nominal of 19.2 mA spans 16.7 mA to 22.6 mA before any other error. With ±3 % more, the 16 mA floor needs a nominal of at least 18.97 mA and the 22.5 mA ceiling allows at most 18.57 mA. The ceiling was rechecked: with 50 Ohm, 10 mH and the source stepped from 0.5 V to 8 V, a perfect loop enters the band of 22.5 mA at 17.2 us to 19.4 us for a switch Ron of 5 Ohm to 15 Ohm (18.0 us at 8.5 Ohm). The pair measured 6.9 Ohm at 20 mA at ff_hot, where the limit is highest, and with 1.5 Ohm of metal the 18 us ceiling is 22.5 mA. These figures are from ``make review``, deck ``doc/review/settle_ceiling.sp`` at ff_hot, which takes the band entry from the closed form of the load current. The plan's own floor of 16.5 mA would leave only ±0.4 % for everything else.
      - high
      - The limit at tt is centred at 18.75 mA, and every other corner error together (sense ratio, copy, MCA and MCB against MD, AR offset, extracted Kelvin IR drop) is held to ±1.5 %, which gives 16.06 mA to 22.39 mA. That share is split between the blocks before sizing, and the centre itself has only 18.68 mA to 18.84 mA of room. The floor is the row's 16 mA. The ``stage`` bench allows ±2 % of ratio error at each corner, which is wider than the whole share, so the sizing takes the stage's ratio at each corner and only its spread over corners counts against the share.
-     - ``stage`` bench, ``internal_ratio_ab_pct`` and ``internal_ratio_ba_pct`` after extraction, and their mismatch rows at tt_3v0 (built). Sizing prediction of the limit and of ``settle_l`` at every corner (planned). ``step`` and ``step_l`` limit and settling rows after extraction (planned).
+     - ``stage`` bench, ``internal_ratio_ab_pct`` and ``internal_ratio_ba_pct`` after extraction, and their mismatch rows at tt_3v0 (built). Sizing prediction of the limit at every corner (built), of ``settle_l`` (planned). ``step`` and ``step_l`` limit and settling rows after extraction (planned).
 
 Third review
 ------------
@@ -121,12 +121,12 @@ Before the control circuit was sized, the revised plan, the specification and th
      - The pfet diode of the reference mirror sits at 1.11 V to 1.39 V and its output into MD at 1.9 V to 2.4 V. At L = 1 um the output is 3.5 % (ss_cold) to 8.9 % (ff_hot) strong, so ff_hot reaches 22.1 x 1.089 x 1.014 = 24.4 mA. The plan also had the sign of the copy error wrong: the copy is weaker, by 16 % to 28 % at L = 0.5 um, which raises the limit.
      - medium
      - Every mirror in the limit path is at least 4 um long (+3.0 % to +3.8 % together over the corners). The mean folds into k m, and ±0.4 % counts against the budget.
-     - A DC run at six corners printing I(MD) against VSET/Rset and the copy error, and the limit rows (planned). The device tables hold L = 4 um at every corner (built).
+     - ``reference`` bench at six corners, printing I(MD) Rset / VSET - 1 and the copy error, held by ``internal_mirror_error_pct`` and ``internal_copy_error_pct``, and the limit rows on the schematic (built). The device tables hold L = 4, 8 and 16 um at every corner (built).
    * - 13
      - The sense current comes from VDDG and leaves through the load terminal, so the load carries N + 1 sense currents. At N = 100 that is 1.0 %, which the ``stage`` bench's ratio error does not include, and ff_hot becomes 18.75 x 1.18 x 1.015 x 1.01 = 22.68 mA, over the 22.5 mA ceiling.
      - medium
      - The limit is (N + 1) k m VSET / Rset in the arithmetic and in the sizing.
-     - ``step`` bench at tt against the sizing's prediction within 0.3 % (planned).
+     - ``python -m skims predictions``: the ``step`` bench at tt and tt_3v0 against the sizing's prediction within 0.3 % (built; -0.13 % and -0.16 % on the schematic).
    * - 14
      - The quiescent budget assumed N = 400. With N = 100 the 280 Ohm sense finger draws 11 uA over both paths at 3 mV of offset (the worst of 40 samples at 1 mV sigma). The comparison clamps draw m Iref each (10 uA at m = 1), and the release detector had no line. At ff_hot the resistor-set currents rise 1.18 times and a PTAT branch 1.57 times, which gives 93 uA before the clamps and 105 uA with them.
      - medium
@@ -137,3 +137,45 @@ Before the control circuit was sized, the revised plan, the specification and th
      - low
      - The nominal SET is 0.80 V with Rset scaled to match, so 25 mA needs 1.22 V and an MR gate near 2.5 V.
      - ``sweep`` at ss_cold with ``knee_v`` printed (planned).
+
+Fourth review: the drawn control circuit
+----------------------------------------
+
+Once the control circuit was drawn and sized, the changes to the plan went to one more reviewer, with the requirements, the plan, its earlier reviews and the specification, but not the design files. The changes were the Miller placement of the loop's R-C (from the gate to the comparison node, with an nfet held on by VDDG as its resistor), one symmetric OTA for every amplifier, the ratios and the main sizes. The reviewer worked a loop model with the kit's MA, MB, sense finger, pass device and copy, MD, MC, cap_mim_m3_1 and the zero's nfet, with behavioural sense and error amplifiers, at every corner, and small DC runs of the reference. It reproduced the resistive step (16.21 mA to 22.07 mA, settling in 5.9 us to 8.4 us). It found no fault in the sense amplifier's headroom (0.58 V to 0.63 V across its input pair), the error amplifier's headroom and offset (10 mV moved the limit by 0.025 %), the bias (1.33 uA to 2.20 uA), AR's step response or the sense path's speed (90 % in 1.0 us to 1.45 us), and no run latched.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The zero's nfet is 19.6 kOhm (ff_cold) to 67 kOhm (ss_hot) with CA at 1.1 V, so the proportional term of the Miller R-C, R / ((N + 1) k), is only 3.7 V/A to 12.8 V/A. Regulating into 50 Ohm and 10 mH and stepping the source from 8 V to 9 V, the current rang with a 37 us to 46 us period. It did not decay at tt and grew at ff_cold. With an ideal capacitor preset the 10 mH step still rang by ±1.3 % at ff_cold from 25 us to 400 us.
+     - high
+     - None in this step, which sizes the first compensation for the resistive step only. The zero's resistor is to be about 0.8 MOhm (about 150 V/A), well below the 2 MOhm to 3 MOhm at which the resistive step oscillated in the reviewer's model. The reviewer's operating point converged with res_xhigh_po there, and the preset's switch gives its middle node a DC path.
+     - ``step_l`` at six corners with the current at 20, 60 and 120 us, and a source step from 8 V to 9 V while regulating with 10 mH (planned, ``skims:review:zero_resistor``).
+   * - 17
+     - Without the capacitor preset, the 10 mH step fails at ss_hot and ff_hot. The gate takes 15 us to 39 us to walk down from VDDG, the current overshoots to 29.7 mA (ss_hot) and 34.7 mA (ff_hot), and the Miller coupling then drives GA to COM with 20 mA to 27 mA in the inductor. A reached 58.8 V and 39.8 V in the model, which has no breakdown.
+     - high
+     - None in this step. The preset of finding 11, arranged for the Miller form: while idle, the GA-side plate is held at the replica's gate voltage and CA is clamped about 30 mV below V(D), and the plate is switched onto GA together with the 1 mA pull-down. An ideal version held A at 7.6 V at most and settled the resistive step in 1.0 us to 1.5 us with a peak of 1.8 to 2.6 times the limit.
+     - ``step`` and ``step_l`` at six corners, with an internal row holding the peak of A and B at 10.5 V (planned, ``skims:review:capacitor_preset``).
+   * - 18
+     - The 1:1 reference mirror as first sized (pfet W 2 um, L 8 um) needs a VSG of 2.10 V to 2.19 V on the 3.0 V corners, which leaves MR 8 mV (ss_hot) to 101 mV (ss_cold) at the nominal SET. Iref then stops following SET 5 % low at 0.85 V (ss_hot, tt_3v0) and 0.91 V (ss_cold), so 25 mA cannot be reached and ``linearity_pct`` fails. A sweep of SET on the reference cell put the 1 % knee at 0.81 V at ss_hot, at the nominal setting itself.
+     - medium
+     - The sizing now requires the mirror's diode to leave MR at least 30 mV with SET at the setting for 25 mA (1.23 V at ss_cold), and chose W 8 um, L 8 um. The same sweep then put the knee at 1.27 V (ss_cold) to 1.52 V (tt). The wider diode's lower VSG raises the mirror error to +0.24 % to +0.60 %, whose mean folds into Rset.
+     - ``python -m skims size`` (built). The sweep of SET, run outside the sign-off (``doc/sizing.rst``), and the ``sweep`` bench with ``knee_v`` (planned).
+   * - 19
+     - At ff_hot the drawn control circuit draws 59.1 uA idle. About 7 uA of it is sense current, because AA and AB have +1.2 mV of systematic offset (+0.54 mV at tt) and each idle path sources 3.5 uA. EA and EB draw about 11 uA each with their output ratio of 4. With the lockout's 24 uA to 31 uA and two clamps at m Iref (8.3 uA at m = 5/7), the sum is 91 uA to 98 uA before the release detector, the presets and the random offset current.
+     - medium
+     - None in this step. The quiescent bench and its prediction come with the on resistance and quiescent issue. The clamps are to draw from a small source of their own rather than m Iref, EA's output ratio is to drop to 2 once the pull-down gives the slew, and the sense amplifiers' systematic offset is to be set so that an idle path cuts off.
+     - ``quiescent`` at ff_hot and ``iq_ua_mc``, with each block's current beside its prediction (planned, ``skims:review:quiescent_control``).
+   * - 20
+     - At the first overcurrent into 50 Ohm, CA runs to the rail and kicks GA through the capacitor to 3.36 V to 3.92 V, up to 0.62 V above VDDG, where the drain junction of EA's output pfet would conduct in silicon. The gate then slews down at about 0.7 V/us, the peak lasts about 3.5 us at tt, and the current undershoots to 2.6 mA (tt) and 0.04 mA (ff_cold). The rows still pass on the schematic.
+     - low
+     - None in this step. The preset of finding 17 keeps the capacitor off GA while idle, and in the reviewer's ideal-preset runs GA stayed at or below 3.30 V.
+     - The ``step`` bench printing the largest excursion of GA above VDDG and the lowest current after the peak (planned, ``skims:review:capacitor_preset``).
+
+Nothing in the specification was eased.

@@ -48,18 +48,18 @@ N is the power stage's main fingers over its sense fingers. The nominal limit is
 The choices run in this order.
 
 #. m and the pass finger. Over fractions below 1 with up to 8 diode fingers, and pass fingers of 1 to 8 um at L = 4 um, the smallest m is taken whose copy meets its mismatch share and whose copy error moves by less than 0.6 % over the corners. k is then the sense current at the nominal limit over m Iref, rounded. Narrow pfets are refused by the second test, because the kit's 1 um pfet at ff has a copy error of -9 % to -11 % at L = 4 um, against -1.5 % for the 8 um table.
-#. The comparison unit (L = 8 um) and the reference mirror (L = 8 um), each the narrowest that meets its share.
+#. The comparison unit (L = 8 um) and the reference mirror (L = 8 um), each the narrowest that meets its share. The mirror must also leave MR at least 30 mV between its diode and Rset with SET at the setting for 25 mA (1.23 V at ss_cold), so that the reference stays linear to the top of the sweep (fourth review, finding 18). AR drives MR into triode there, so a few tens of mV are enough.
 #. The sense amplifier and AR, each the smallest input pair (L = 8 um) with loads and mirrors (L = 16 um) whose offset meets its share, and whose input pair, with its gates at COM, sits above its load diodes at every corner. AR's pfet mirror is kept at least 8 um wide, so that its output reaches MR's gate at ss_hot.
 #. Rset, whose length centres the limit at 18.75 mA at tt. Its resistance at each corner comes from two lengths of each resistor in ngspice, because the combined models give 2083 Ohm/sq at tt (the plan's 2000 Ohm/sq was 4 % low) and ±15 % at the resistor corners.
 
-The limit at a corner is predicted as (N + 1) k m Iref (1 + mirror error) / (1 + copy error), times the sense amplifier's and the error amplifier's systematic offset terms, with Iref moved by AR's systematic offset. Each drain-voltage error is read from the tables at the operating point. The copy error compares the copy at VDDG less V(D) with the pass device at VDDG, and the mirror error compares MR2 at VDDG less V(D) with the diode MR1. Each amplifier's systematic offset comes from the unequal drain voltages of its three mirrors, with its output at the voltage it must drive (the pass device's gate, the regulating gate, or MR's gate). MR's gate is read from a table whose body sits at the source, so AR's term leaves out MR's body effect. The sigma of the limit is the root sum of squares of each matched group's (gm/ID) sigma(VT) from the Pelgrom fit, of each amplifier's input-referred offset over the sensed drop or over VSET, and of the kit's resistor mismatch (sw_mm of res_xhigh_po). The kit gives these devices no current-factor mismatch, and the fitted A_beta is not used.
+The limit at a corner is predicted as (N + 1) k m Iref (1 + mirror error) / (1 + copy error), times the sense amplifier's and the error amplifier's systematic offset terms, with Iref moved by AR's systematic offset. Each drain-voltage error is read from the tables at the operating point. The copy error compares the copy at VDDG less V(D) with the pass device at VDDG, and the mirror error compares MR2 at VDDG less V(D) with the diode MR1. Each amplifier's systematic offset comes from the unequal drain voltages of its three mirrors, with its output at the voltage it must drive (the pass device's gate, the regulating gate, or MR's gate). MR's gate is read from a table whose body sits at the source, so AR's term leaves out MR's body effect. The sense ratio term holds the sense amplifier's offset only. The Kelvin lines' IR drop exists only after extraction, where the ``stage`` bench's ratio rows hold it, so it is not in the schematic's prediction. The mean of the copy and mirror errors at tt is folded into the limit through Rset's length, and only their spread over the corners counts against the share. The sigma of the limit is the root sum of squares of each matched group's (gm/ID) sigma(VT) from the Pelgrom fit, of each amplifier's input-referred offset over the sensed drop or over VSET, and of the kit's resistor mismatch (sw_mm of res_xhigh_po). The kit gives these devices no current-factor mismatch, and the fitted A_beta is not used.
 
 When a share cannot be met, or a corner's limit leaves the window from the specification's 16 mA floor to the lower of its 24 mA ceiling and the plan's 22.5 mA settling ceiling, the command names the term and the corner, and writes nothing.
 
 The sized design
 ----------------
 
-``python -m skims size`` chose N = 100, k = 52, m = 5/7 (MD 7 fingers and each comparison device 5, of W 1 um and L 8 um), so (N + 1) k m = 3751.4. Rset is res_xhigh_po_1p41, 109.76 um long (162.2 kOhm at tt). The pass device has 52 fingers of W 4 um and L 4 um. The reference mirror is W 2 um, L 8 um. The sense amplifiers have a 56/8 um input pair with 16/16 um loads and a 2/16 um pfet mirror. AR has an 8/8 um pair with 4/16 um loads and an 8/16 um mirror.
+``python -m skims size`` chose N = 100, k = 52, m = 5/7 (MD 7 fingers and each comparison device 5, of W 1 um and L 8 um), so (N + 1) k m = 3751.4. Rset is res_xhigh_po_1p41, 110.425 um long (163.2 kOhm at tt). The pass device has 52 fingers of W 4 um and L 4 um. The reference mirror is W 8 um, L 8 um. The sense amplifiers have a 56/8 um input pair with 16/16 um loads and a 2/16 um pfet mirror. AR has an 8/8 um pair with 4/16 um loads and an 8/16 um mirror.
 
 Prediction against simulation
 -----------------------------
@@ -76,38 +76,38 @@ The limits below are from ``signoff run signoff/limiter.toml`` on the schematic 
      - Difference
    * - tt
      - 18.75
-     - 18.72
-     - -0.15 %
+     - 18.73
+     - -0.13 %
    * - tt_3v0
-     - 18.72
-     - 18.69
-     - -0.18 %
+     - 18.70
+     - 18.67
+     - -0.16 %
    * - ss_hot
      - 16.26
-     - 16.18
-     - -0.49 %
+     - 16.19
+     - -0.43 %
    * - ss_cold
-     - 16.30
-     - 16.20
-     - -0.63 %
+     - 16.28
+     - 16.17
+     - -0.67 %
    * - ff_hot
-     - 22.03
-     - 22.07
-     - +0.20 %
+     - 22.04
+     - 22.08
+     - +0.19 %
    * - ff_cold
-     - 22.09
+     - 22.08
      - 22.14
-     - +0.22 %
+     - +0.26 %
 
-At tt and tt_3v0 the check holds the difference within 0.3 %, because a sizing without the N + 1 term would be 1 % low there. The predicted sigma at tt_3v0 is 2.92 % of the limit (0.544 mA at the samples' mean). Over the 40 samples the sign-off run measured 0.486 mA from A to B (-10.7 %), and ``python -m skims predictions`` computed 0.620 mA from B to A (+14.2 %). The sampling error of a sigma from 40 samples is about 11 %, and both misses stand in ``signoff/pending`` as ``skims:predictions``. The limits over the 40 samples ran from 17.58 mA to 19.61 mA (A to B) and 16.88 mA to 19.79 mA (B to A).
+At tt and tt_3v0 the check holds the difference within 0.3 %, because a sizing without the N + 1 term would be 1 % low there. The predicted sigma at tt_3v0 is 2.94 % of the limit (0.547 mA at the samples' mean). Over the 40 samples the sign-off run measured 0.487 mA from A to B (-10.9 %), and ``python -m skims predictions`` computed 0.621 mA from B to A (+13.8 %). The sampling error of a sigma from 40 samples is about 11 %, and both misses stand in ``signoff/pending`` as ``skims:predictions``. The limits over the 40 samples ran from 17.56 mA to 19.59 mA (A to B) and 16.86 mA to 19.77 mA (B to A). On the first sizing, whose reference mirror was W 2 um, 160 more seeds (1001 to 1160) of a DC operating point of the regulated limiter at tt_3v0, run with ``skims.ngspice`` outside the sign-off, gave 3.21 % (A to B) and 3.19 % (B to A), against 2.92 % predicted for that sizing (9 % low).
 
-The margin to the 16 mA floor is 1.1 % at ss_hot. The comparison term, which the sizing predicts near zero, measured -0.23 % (ss_cold) to +0.21 % (ff_cold) in a DC run of the regulated limiter, probably because the error amplifier's output stage is near triode at the regulated gate voltage.
+The margin to the 16 mA floor is 1.1 % at ss_cold. The comparison term, which the sizing predicts near zero, measured -0.23 % (ss_cold) to +0.21 % (ff_cold) in a DC run of the regulated limiter on the first sizing, probably because the error amplifier's output stage is near triode at the regulated gate voltage.
 
-The reference bench runs the ``reference``, ``comparison`` and ``sense_copy`` cells alone. It measured a mirror error, I(MD) Rset/VSET - 1, of -0.32 % to +0.03 % over the corners, against +0.09 % predicted at tt, and a copy error of -1.66 % to -1.39 %, against -1.53 %. Each is held within 0.6 % of its prediction by an internal row.
+The reference bench runs the ``reference``, ``comparison`` and ``sense_copy`` cells alone. It measured a mirror error, I(MD) Rset/VSET - 1, of +0.13 % to +0.67 % over the corners, against +0.70 % predicted at tt, and a copy error of -1.66 % to -1.39 %, against -1.53 %. Each is held within 0.6 % of its prediction by an internal row.
 
 Dynamics
 --------
 
-This step sizes the first compensation only. On the schematic the resistive step settles in 3.9 us to 6.8 us, and the current at 20 us and 120 us after the step equals the limit at 60 us to four figures. The peak reaches 6.3 to 9.0 times the limit for about 2 us, because the error amplifier's 4 uA output slews the gate and the Miller capacitor from VDDG. As the comparison node falls back from near VDDG, it pulls the gate down through the capacitor, and the current dips to about half the limit before it settles. The capacitor preset, the comparison-node clamp, the take-over pull-down and the 10 mH step are the next step.
+This step sizes the first compensation only. On the schematic the resistive step settles in 3.9 us to 6.8 us, and the current at 20 us and 120 us after the step equals the limit at 60 us to every printed digit, at every corner and in both directions. The peak reaches 6.3 to 9.0 times the limit for about 2 us, because the error amplifier's 4 uA output slews the gate and the Miller capacitor from VDDG. As the comparison node falls back from near VDDG, it pulls the gate down through the capacitor, and the current dips below the limit before it settles (to 9.4 mA at tt in a run on the first sizing). The capacitor preset, the comparison-node clamp, the take-over pull-down and the 10 mH step are the next step.
 
 One run of the step bench at tt, both directions over 126 us each, took 20.5 s of wall time (20.2 s of CPU) on one core, model loading included. It was the sign-off run's own deck, rerun alone with ``ngspice -b`` while other work loaded the machine.

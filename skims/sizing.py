@@ -21,6 +21,13 @@ VSET_V = 0.80
 SETTLE_CEILING_MA = 22.5
 IREF_UA = 5.0
 
+# The reference must stay linear up to the setting for 25 mA, the top of the
+# sweep. AR drives MR into triode there, so MR needs only a few tens of mV
+# between the mirror's diode and Rset: a sweep of SET put the 1 % knee of
+# Iref 41 mV above that setting at ss_cold for 41 mV of headroom here.
+SETTING_TOP_MA = 25.0
+FOLLOWER_HEADROOM_V = 0.03
+
 # the step bench's source and load at the limit
 STEP_SOURCE_V = 8.0
 STEP_LOAD_OHM = 50.0
@@ -545,7 +552,7 @@ def choose_width(name, widths, sigma_of, share):
         if sigma_of(width) <= share:
             return float(width)
     raise SizingError(f"{name}: no width up to {widths[-1]:g} um meets its mismatch share of {share} % "
-                      f"and its corner share")
+                      f"with its corner share and headroom")
 
 
 def choose_comparison(context, m):
@@ -561,14 +568,27 @@ def choose_comparison(context, m):
     return choose_width("comparison", COMPARISON_WIDTHS_UM, sigma_of, SIGMA_SHARES_PCT["comparison"])
 
 
+def reference_headroom(context, corner, width):
+    """MR's drain-source voltage with SET at the top of the setting range, where Iref is highest."""
+    scale = SETTING_TOP_MA / NOMINAL_MA
+    slope, _ = context.resistors[corner.name, RSET_MODEL]
+    nominal_slope, _ = context.resistors[NOMINAL_CORNER, RSET_MODEL]
+    setting = VSET_V * scale * slope / nominal_slope
+    device = pfet(context.tables, corner.name, REFERENCE_MIRROR_L_UM, width)
+    return corner.vdd - device.diode(IREF_UA * 1e-6 * scale / width) - setting
+
+
 def choose_reference_mirror(context, m):
-    """The narrowest mirror that meets its mismatch share, with its drain error within half the corner share."""
+    """The narrowest mirror that meets its mismatch share, leaves MR its headroom at the top of the
+    setting range, and keeps its drain error within the corner share."""
     mismatch = context.corner(MISMATCH_CORNER)
     a_p = context.a_vt["pfet_g5v0d10v5"]
 
     def sigma_of(width):
         errors = []
         for corner in context.corners:
+            if reference_headroom(context, corner, width) < FOLLOWER_HEADROOM_V:
+                return math.inf
             device = pfet(context.tables, corner.name, REFERENCE_MIRROR_L_UM, width)
             density = IREF_UA * 1e-6 / width
             gate = device.diode(density)
