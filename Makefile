@@ -65,7 +65,7 @@ test -s build/xschem/$(1).spice || { echo "netlist: xschem wrote no build/xschem
 for cell in $(2); do grep -q "^\.subckt $$cell " build/xschem/$(1).spice || { echo "netlist: no .subckt $$cell in build/xschem/$(1).spice" >&2; exit 1; }; done
 endef
 
-# The limiter is netlisted once the sizing step has written its design.
+# cells that the limiter's netlist must hold
 LIMITER_CELLS := limiter power_stage bias sense_amp reference_amp error_amp reference comparison sense_copy
 
 netlist:

@@ -17,17 +17,11 @@ def display_path(path):
 
 def run_schematic(arguments):
     stage = params.load(arguments.params)
-    limiter_path = Path(arguments.limiter or LIMITER_DESIGN)
-    cells = None
-    if arguments.limiter or limiter_path.exists():
-        cells = schematic.load_limiter(limiter_path)
+    cells = schematic.load_limiter(arguments.limiter)
 
     for path in schematic.write(stage, arguments.out, source=display_path(arguments.params)):
         print(f"wrote {path}")
-    if cells is None:
-        print(f"note: no {LIMITER_DESIGN} yet, so the limiter's cells were not drawn")
-        return
-    for path in schematic.write_limiter(cells, arguments.out, source=display_path(limiter_path)):
+    for path in schematic.write_limiter(cells, arguments.out, source=display_path(arguments.limiter)):
         print(f"wrote {path}")
 
 
@@ -98,7 +92,7 @@ def main(argv=None):
 
     command = commands.add_parser("schematic", help="write the xschem schematics and symbols of the switch's cells")
     command.add_argument("--params", default="design/power_stage.json")
-    command.add_argument("--limiter", help=f"limiter design (default: {LIMITER_DESIGN}, skipped while it does not exist)")
+    command.add_argument("--limiter", default=LIMITER_DESIGN)
     command.add_argument("--out", default="xschem")
     command.set_defaults(run=run_schematic)
 

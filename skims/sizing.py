@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from skims import ngspice, params, pelgrom, tables
+from skims import limiter, ngspice, params, pelgrom, tables
+from skims.tables import worst
 
 LIMIT_ROWS = {"ab": "limit_ab_ma", "ba": "limit_ba_ma"}
 NOMINAL_CORNER = "tt"
@@ -45,7 +46,7 @@ REFERENCE_MIRROR_L_UM = 8.0
 AMP_INPUT_L_UM = 8.0
 AMP_LOAD_L_UM = 16.0
 RSET_MODEL = "res_xhigh_po_1p41"
-RSET_W_UM = 1.41
+RSET_W_UM = limiter.RESISTOR_WIDTHS[RSET_MODEL]
 LENGTH_GRID_UM = 0.005
 
 PASS_WIDTHS_UM = (1.0, 2.0, 4.0, 8.0)
@@ -80,7 +81,7 @@ FIXED = {
                   "mirror": {"w_um": 4.0, "l_um": 4.0}, "tail_fingers": 2, "output_fingers": 4},
 }
 RESISTOR_LENGTHS_UM = (20.0, 200.0)
-RESISTOR_WIDTHS_UM = {"res_xhigh_po_0p35": 0.35, "res_xhigh_po_1p41": 1.41}
+RESISTOR_MODELS = (FIXED["bias"]["resistor"]["model"], RSET_MODEL)
 
 
 class SizingError(ValueError):
@@ -129,11 +130,11 @@ def kit_resistor_mismatch():
 
 def resistor_run(corner):
     lines = []
-    for model, width in RESISTOR_WIDTHS_UM.items():
+    for model in RESISTOR_MODELS:
         for length in RESISTOR_LENGTHS_UM:
             tag = f"{model}_{length:g}"
             lines += [f"v{tag} p{tag} 0 {VSET_V:g}", f"x{tag} p{tag} 0 0 sky130_fd_pr__{model} L={length:g} mult=1 m=1"]
-    names = [f"r_{model}_{length:g}" for model in RESISTOR_WIDTHS_UM for length in RESISTOR_LENGTHS_UM]
+    names = [f"r_{model}_{length:g}" for model in RESISTOR_MODELS for length in RESISTOR_LENGTHS_UM]
     lines += [".control", "op"]
     for name in names:
         tag = name[2:]
@@ -147,7 +148,7 @@ def resistor_lines(corners, root="build/sizing", jobs=None):
     results = ngspice.simulate_all([resistor_run(corner) for corner in corners], Path(root) / "runs", jobs=jobs)
     lines = {}
     for corner, result in zip(corners, results):
-        for model in RESISTOR_WIDTHS_UM:
+        for model in RESISTOR_MODELS:
             short, long = (result.values[f"r_{model}_{length:g}"] for length in RESISTOR_LENGTHS_UM)
             slope = (long - short) / (RESISTOR_LENGTHS_UM[1] - RESISTOR_LENGTHS_UM[0])
             lines[corner.name, model] = (slope, short - slope * RESISTOR_LENGTHS_UM[0])
@@ -252,14 +253,6 @@ def pair_sigma(a_vt, area_one, area_other):
     return a_vt / math.sqrt(2) * math.sqrt(1 / area_one + 1 / area_other)
 
 
-def worst(values, highest=True):
-    """The key with the highest (or lowest) value, and the value."""
-    if not values:
-        raise SizingError("no values to pick the worst of")
-    key = (max if highest else min)(values, key=lambda name: values[name])
-    return key, values[key]
-
-
 def snap(value, grid=LENGTH_GRID_UM):
     return round(round(value / grid) * grid, 6)
 
@@ -301,9 +294,9 @@ def solve_bias_current(context, corner):
     return 0.5 * (low + high)
 
 
-def amplifier_offset(context, corner, amp, tail_fingers):
+def amplifier_offset(context, corner, amp):
     """Input-referred sigma of the symmetric OTA's offset: its pair and its three mirror pairs."""
-    side = 0.5 * bias_current(context, corner) * tail_fingers
+    side = 0.5 * bias_current(context, corner) * amp["tail_fingers"]
     inputs, load, mirror = amp["input"], amp["load"], amp["mirror"]
     input_device = pfet(context.tables, corner.name, inputs["l_um"], inputs["w_um"])
     load_device = nfet(context.tables, corner.name, load["l_um"], load["w_um"])
@@ -456,7 +449,7 @@ def sigma_terms(context, corner, sizes, ratio, point):
     stage = context.stage
     terms = {}
 
-    offset, _ = amplifier_offset(context, corner, sizes["sense_amp"], sizes["sense_amp"]["tail_fingers"])
+    offset, _ = amplifier_offset(context, corner, sizes["sense_amp"])
     terms["sense_amp"] = offset / point.sensed_drop_v
 
     sensed = nfet(context.tables, corner.name, stage.length_um, stage.finger_width_um)
@@ -485,7 +478,7 @@ def sigma_terms(context, corner, sizes, ratio, point):
     area = mirror["fingers"] * mirror["w_um"] * mirror["l_um"]
     terms["reference_mirror"] = device.gm_over_id(gate, gate) * pair_sigma(a_p, area, area)
 
-    offset, _ = amplifier_offset(context, corner, sizes["reference_amp"], sizes["reference_amp"]["tail_fingers"])
+    offset, _ = amplifier_offset(context, corner, sizes["reference_amp"])
     terms["reference_amp"] = offset / VSET_V
     terms["rset"] = context.resistor_mismatch / math.sqrt(RSET_W_UM * sizes["rset"]["l_um"])
     return {name: 100 * value for name, value in terms.items()}
@@ -616,10 +609,10 @@ def choose_amplifier(context, name, allowed_offset_v, mirror_widths=AMP_LOAD_WID
                "load": {"w_um": load_width, "l_um": AMP_LOAD_L_UM},
                "mirror": {"w_um": mirror_width, "l_um": AMP_LOAD_L_UM},
                "tail_fingers": 1, "output_fingers": 1}
-        offset, _ = amplifier_offset(context, context.corner(MISMATCH_CORNER), amp, 1)
+        offset, _ = amplifier_offset(context, context.corner(MISMATCH_CORNER), amp)
         if offset > allowed_offset_v:
             continue
-        if all(amplifier_offset(context, corner, amp, 1)[1] >= INPUT_HEADROOM_V for corner in context.corners):
+        if all(amplifier_offset(context, corner, amp)[1] >= INPUT_HEADROOM_V for corner in context.corners):
             return amp
     raise SizingError(f"{name}: no input pair and mirrors in the search meet an offset of "
                       f"{allowed_offset_v * 1e3:.3g} mV with {INPUT_HEADROOM_V} V of headroom at every corner")

@@ -122,7 +122,7 @@ def test_worst(values):
 
 
 def test_worst_of_nothing():
-    with pytest.raises(sizing.SizingError, match="no values"):
+    with pytest.raises(ValueError, match="nothing to choose"):
         sizing.worst({})
 
 
