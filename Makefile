@@ -12,13 +12,14 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: all tables pelgrom characterise benchmark size schematic views rebuilt netlist layout signoff predictions pytest test review lock clean
+.PHONY: all tables pelgrom characterise benchmark size schematic views rebuilt netlist layout signoff predictions published pytest test review lock clean
 
 all:
 	$(MAKE) --no-print-directory characterise
 	$(MAKE) --no-print-directory views
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory predictions
+	$(MAKE) --no-print-directory published
 
 # Device tables and the mismatch fit
 tables:
@@ -66,7 +67,7 @@ for cell in $(2); do grep -q "^\.subckt $$cell " build/xschem/$(1).spice || { ec
 endef
 
 # cells that the limiter's netlist must hold
-LIMITER_CELLS := limiter power_stage bias sense_amp reference_amp error_amp reference comparison sense_copy preset regulator
+LIMITER_CELLS := limiter power_stage bias sense_amp reference_amp error_amp reference comparison sense_copy preset regulator set_release
 
 netlist:
 	mkdir -p "$(HOME)/.xschem" build/xschem
@@ -96,6 +97,12 @@ signoff:
 predictions:
 	$(PYTHON) -m skims predictions
 
+# The published design beside ours, from the sweep runs of the last sign-off
+# run. PUBLISHED_PLOT=doc/published.png writes the committed figure.
+PUBLISHED_PLOT ?= build/published/published.png
+published:
+	$(PYTHON) -m skims published --runs build/signoff/limiter/spec/sweep --out $(PUBLISHED_PLOT)
+
 # Tests
 pytest:
 	$(PYTHON) -m pytest -q || { status=$$?; if [ $$status -eq 5 ]; then echo "pytest: no tests were collected" >&2; fi; exit $$status; }
@@ -107,6 +114,7 @@ test:
 	$(MAKE) --no-print-directory views
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory predictions
+	$(MAKE) --no-print-directory published
 
 # Review decks, outside make test
 review:

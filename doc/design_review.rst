@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults found in the limiter plan before design work started. Each row gives the case that breaks the plan with its numbers, how severe it is, what we changed (or why nothing was changed), and the bench row or run that covers it. Coverage marked (planned) does not exist yet. At this step the ``power_stage`` cell is built and signed off, the limiter is sized and drawn as a schematic with its compensation, preset and take-over, and the ``stage``, ``step``, ``step_l``, ``loop`` and ``reference`` benches run. Every other bench and cell is still to come. The limits quoted are the specification's.
+This table keeps the faults found in the limiter plan before design work started. Each row gives the case that breaks the plan with its numbers, how severe it is, what we changed (or why nothing was changed), and the bench row or run that covers it. Coverage marked (planned) does not exist yet. At this step the ``power_stage`` cell is built and signed off, the limiter is sized and drawn as a schematic with its compensation, preset and take-over, and the ``stage``, ``step``, ``step_l``, ``loop``, ``reference``, ``ron``, ``quiescent``, ``sweep`` and ``coss`` benches run. The ``uvlo`` bench and cell and the limiter's layout are still to come. The limits quoted are the specification's.
 
 First review of the plan
 ------------------------
@@ -51,12 +51,12 @@ The plan was given to reviewers who had no part in it, together with the require
      - 1 V into 5 Ohm asks for about 70 mA, above every limit, so the switch regulates and the bench reads about 28 Ohm as Ron.
      - medium
      - The point is taken with SET tied to VDDG to release the limit, and printed only when both gates are within 50 mV of VDDG. Ron at 1 mA stays the binding figure. Case 1 of the second review shows that the planned reference does not release the limit.
-     - ``ron`` bench (planned).
+     - ``ron`` bench (built): ``ron_5ohm_ohm`` is 4.42 Ohm to 8.71 Ohm at the six corners with 72.9 mA to 106 mA flowing, and ``internal_gate_droop_mv`` holds the droop at 0.28 mV to 1.23 mV on the schematic (``signoff run``).
    * - 8
      - A sense amplifier offset holds XA or XB at COM + Vos, so at zero load the pass device sources Vos/(N Ron) through the sense device. With N = 100 and 3 mV sigma, the worst of 40 samples draws about 30 uA, the whole margin of the quiescent budget.
      - medium
      - The term is carried in the quiescent budget, with N of several hundred and an offset sigma under 1 mV. The built power stage has N = 100, so each path draws about 3.6 uA per mV of offset at tt, and the offset of AA and AB must be sized against the budget.
-     - ``quiescent`` bench, ``iq_ua`` and ``iq_ua_mc`` (planned).
+     - ``quiescent`` bench (built): ``iq_ua`` 62.5 uA to 99.98 uA at the six corners and ``iq_ua_mc`` 66.9 uA to 87.5 uA over 40 samples on the schematic (``signoff run``). The sizing predicts the sense offset term at 4.0 uA at tt_3v0 and 6.8 uA at ff_hot, and the worst of 40 samples at 86.0 uA (``python -m skims predictions``).
    * - 9
      - About 250 bench runs each spend about 5 s loading the kit's models. On 2 cores the simulations alone approach the 60 minute CI limit, and the time per run was only estimated.
      - medium
@@ -86,7 +86,7 @@ A second reviewer read only the plan and the specification and simulated nothing
      - Tying SET to VDDG saturates the limit instead of releasing it. AR drives the gate of MR to the rail, and Rset settles at VDDG less the VSG of the pfet diode and the drop of MR. With a 5 uA reference (200 kOhm), MR and MD of 10/1 um and a 10/1 or 4/4 um pfet diode, Rset reached 1.30 V to 1.98 V, so the limit rose only 1.3 to 2.0 times. A limit of 16 mA at ss_cold becomes 21 mA to 25 mA, and one of 22.5 mA at ff_hot becomes 37 mA to 44 mA. The drain of MD stayed at 0.76 V to 1.00 V, which the copy reaches easily. 1 V into 5 Ohm through the pair asks for 81 mA to 98 mA, so one gate regulates, ``ron_5ohm_ohm`` is not printed, and no row notices. The simulated figures are from ``make review``, deck ``doc/review/set_release.sp`` at tt, ss_cold and ff_hot.
      - medium
      - A detector on SET, tripping within about 0.4 V of VDDG and well above the 1.3 V needed for 25 mA, disables the pull-downs of both error amplifiers so that both gates stay at VDDG. The ``ron`` bench always prints ``ron_5ohm_ohm`` and the larger gate droop from VDDG, and an internal row fails when that droop exceeds 50 mV.
-     - ``ron`` bench with its internal row, and ``sweep`` bench ``knee_v`` (planned).
+     - ``set_release`` cell (built), which switches off both sense paths instead, so that neither error amplifier nor take-over pull-down acts (``doc/sizing.rst``, "Release through SET"). ``ron`` bench with ``internal_gate_droop_mv``: 0.28 mV to 1.23 mV at the six corners and 0.40 mV to 0.83 mV over 40 samples on the schematic. ``sweep`` bench: release at 1.83 V (ss_cold) to 2.43 V (ff_hot), 501 mV to 837 mV above the knee, held at 100 mV by ``internal_release_above_knee_mv`` (``signoff run``).
    * - 2
      - Each polarity of the lockout bench only sees the gate of the device that blocks it. With 8 V from A to B, MA blocks alone and COM sits near B, so a GB left at VDDG changes nothing (2.9 uA at most, against 2.6 uA with both gates clamped). With 8 V from B to A and GB at VDDG, MB is fully on and lifts COM until the drain junction of MA conducts, 0.68 V to 0.92 V above A, and MA carries the rest in reverse through its own channel, whose gate is clamped to COM. Two 800 um devices passed 134 mA to 135 mA, 121 mA to 128 mA of it through the junction, against the 10 uA row. With both gates clamped the current stays under 2.6 uA either way, and it is highest at ff_hot. The figures are from ``make review``, deck ``doc/review/uvlo_polarity.sp`` at tt, ff_hot and ss_cold, with the junction areas of one drawn finger on each device.
      - high
@@ -131,12 +131,12 @@ Before the control circuit was sized, the revised plan, the specification and th
      - The quiescent budget assumed N = 400. With N = 100 the 280 Ohm sense finger draws 11 uA over both paths at 3 mV of offset (the worst of 40 samples at 1 mV sigma). The comparison clamps draw m Iref each (10 uA at m = 1), and the release detector had no line. At ff_hot the resistor-set currents rise 1.18 times and a PTAT branch 1.57 times, which gives 93 uA before the clamps and 105 uA with them.
      - medium
      - The budget is summed at each corner, with the clamps, the detector and the presets. m stays below 1 (2.5 uA at m = 0.25), and the sense amplifiers' offset is held near 0.5 mV or N is raised.
-     - ``quiescent`` at ff_hot and over 40 samples, with each item's prediction beside it (planned).
+     - ``quiescent`` bench (built): 99.98 uA at ff_hot against 98.6 uA predicted, and 87.5 uA for the worst of 40 samples against 86.0 uA (``signoff run``). Each term's prediction is in ``design/limiter.json`` and ``doc/sizing.rst``. The lockout's share is not in the bench yet (``skims:review:quiescent_control``).
    * - 15
      - At ss_cold Rset is 1.15 times nominal, so 25 mA at a 1.00 V nominal needs SET at 1.53 V. MR's body is COM, so a 20/1 MR needs its gate at 2.92 V, and AR reaches about 2.85 V. The linear range ends near 1.43 V (23.3 mA), and ``linearity_pct`` fails at ss_cold.
      - low
      - The nominal SET is 0.80 V with Rset scaled to match, so 25 mA needs 1.22 V and an MR gate near 2.5 V.
-     - ``sweep`` at ss_cold with ``knee_v`` printed (planned).
+     - ``sweep`` bench (built): the knee is at 1.33 V at ss_cold (1.33 V to 1.59 V over the corners), above the 1.23 V that 25 mA needs there (``signoff run``).
 
 Fourth review: the drawn control circuit
 ----------------------------------------
@@ -171,7 +171,7 @@ Once the control circuit was drawn and sized, the changes to the plan went to on
      - At ff_hot the drawn control circuit draws 59.1 uA idle. About 7 uA of it is sense current, because AA and AB have +1.2 mV of systematic offset (+0.54 mV at tt) and each idle path sources 3.5 uA. EA and EB draw about 11 uA each with their output ratio of 4. With the lockout's 24 uA to 31 uA and two clamps at m Iref (8.3 uA at m = 5/7), the sum is 91 uA to 98 uA before the release detector, the presets and the random offset current.
      - medium
      - None in this step. The quiescent bench and its prediction come with the on resistance and quiescent issue. The clamps are to draw from a small source of their own rather than m Iref, EA's output ratio is to drop to 2 once the pull-down gives the slew, and the sense amplifiers' systematic offset is to be set so that an idle path cuts off.
-     - ``quiescent`` at ff_hot and ``iq_ua_mc``, with each block's current beside its prediction (planned, ``skims:review:quiescent_control``).
+     - ``quiescent`` bench (built): 99.98 uA at ff_hot and at most 87.5 uA over 40 samples (``signoff run``), each block's prediction in ``doc/sizing.rst``. The error amplifiers' output ratio was not changed, because the split of its mirror moved the slowest 10 mH sample past 20 us (``skims:review:quiescent_control``).
    * - 20
      - At the first overcurrent into 50 Ohm, CA runs to the rail and kicks GA through the capacitor to 3.36 V to 3.92 V, up to 0.62 V above VDDG, where the drain junction of EA's output pfet would conduct in silicon. The gate then slews down at about 0.7 V/us, the peak lasts about 3.5 us at tt, and the current undershoots to 2.6 mA (tt) and 0.04 mA (ff_cold). The rows still pass on the schematic.
      - low
@@ -267,5 +267,35 @@ The first version of the hold of findings 25 and 26, which read the error amplif
      - medium
      - The hold of finding 28, which lets go below about 95 %. The 95 % case itself sits at the hold's threshold and was not run again.
      - The release bench of finding 28 with the current 10 us after the drop against its value with the switch fully on (planned, ``skims:review:hold_release``).
+
+Eighth review: the hold on a third sense copy
+---------------------------------------------
+
+The hold of finding 28, which reads the current through MKH, went to a fresh reviewer while the last sign-off run of that change was under way. The reviewer ran transients of the drawn limiter at tt, tt_3v0, ss_cold and ff_hot, A to B only, outside the sign-off, and a 100-copy mismatch run of the copy and sink devices. No deck of these runs is in the repository yet, so each case below stands in ``signoff/pending`` until a bench or review deck repeats it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - With 50 Ohm, after an overload the source is set so that the load draws 97 % to 99 % of the limit. The hold keeps T high while the gate climbs back towards VDDG, and the gate-side plate charges to 3.03 V (tt) and 3.13 V (ff_hot) against its 0.91 V preset. A second 8 V step 570 us later settled in 15.6 us (tt) and 16.3 us (ff_hot), against 2.2 us and 4.0 us from idle. The 10 mH case from that state was not reached.
+     - high
+     - None yet. The reviewer proposed holding only while the comparison node also sits at its trip level. The loop is designed again in the issue "A loop that holds every overload".
+     - The dwell case of the overload bench (planned, ``skims:review:dwell_preset``).
+   * - 31
+     - The hold's threshold sits at 96.3 % to 97.2 % of the limit in transients, and a 100-copy mismatch run of the copy and sink devices gave it a sigma of 1.79 %, so a few percent of parts would never hold at the limit.
+     - medium
+     - None yet. The reviewer proposed four times the area for MK and MKH.
+     - A mismatch run of the hold threshold (planned, ``skims:review:hold_spread``).
+   * - 32
+     - A resistive step to a source of about 1.1 V drives the gate too far down through the take-over pull-down, whose stop point is set for a high drain voltage. The current fell to 0.40 mA and settled at 26.7 us at tt, against the 20 us of the settling rows, in a case outside the benches. It is related to finding 22.
+     - medium
+     - None yet, for the loop redesign.
+     - A low-source step of the overload bench (planned, ``skims:review:low_drain_step``).
 
 Nothing in the specification was eased.

@@ -39,6 +39,9 @@ Cells
    * - ``regulator``
      - D, DR, C, L, H, G, VR, VCL, PBIAS, VDDG, COM
      - the error amplifier, the compensation with its preset switches, the detector that tells an active loop from an idle one with its release delay, the comparison-node clamp, the take-over pull-down and the lockout's clamp nfet
+   * - ``set_release``
+     - SET, SGA, SGB, VDDG, COM
+     - the release of the limit through SET: a pfet on SET against a long nfet on SET, with three more fingers switched in until it trips, two inverters, and pfets that hold both sense pass devices off while released
 
 The UV input of the clamps is tied to COM inside ``limiter`` until the lockout exists, and the error amplifiers' pull-ups have no disable yet. Both stand in ``signoff/pending`` under ``skims:cell:uvlo``.
 
@@ -118,6 +121,89 @@ At tt and tt_3v0 the check holds the difference within 0.3 %, because a sizing w
 The margin to the 16 mA floor is 1.1 % at ss_cold. The comparison term, which the sizing predicts near zero, measured -0.23 % (ss_cold) to +0.21 % (ff_cold) in a DC run of the regulated limiter on the first sizing, probably because the error amplifier's output stage is near triode at the regulated gate voltage.
 
 The reference bench runs the ``reference``, ``comparison`` and ``sense_copy`` cells alone. It measured a mirror error, I(MD) Rset/VSET - 1, of +0.13 % to +0.67 % over the corners, against +0.70 % predicted at tt, and a copy error of -1.66 % to -1.39 %, against -1.53 %. Each is held within 0.6 % of its prediction by an internal row.
+
+Release through SET
+-------------------
+
+Tied to VDDG, SET must switch the limit off, because the reference alone only lets the limit rise 1.3 to 2 times once MR runs out of headroom (second review, case 1). ``set_release`` watches SET with a pfet whose gate is SET and whose source is VDDG, against a long nfet (0.42/16 um) whose gate is also SET. In the linear range the pfet is hard on and the nfet nearly off, so NR sits at VDDG and the detector draws only the nfet's leakage (4 nA at tt, 25 nA at ff_hot). As SET rises, the pfet's overdrive falls and the nfet's rises, until NR drops and REL goes high. REL then switches off three of the pfet's four fingers, so SET must fall about a tenth of a volt further before the limit returns. While REL is high, two pfets pull the gates of both sense pass devices to VDDG. No sense current then reaches either comparison node, so neither error amplifier nor take-over pull-down acts, and both gates stay at VDDG. Stopping the sense paths takes two devices, while disabling each error amplifier's pull-downs would need a switch in its output stage and another in the take-over path of each regulator.
+
+The trip point follows the pfet threshold, and so does the end of the reference's linear range, because MR1 is the same kind of pfet. The sizing finds the end of the linear range as the setting where MR is left 30 mV between its diode and Rset, and the release where four detector fingers and the sink carry the same current with NR at mid-supply. It takes the narrowest detector pfet (L 1 um, 1 um to 16 um wide) that releases at least 0.4 V above that setting with at least 40 mV of hysteresis at every corner, which is 1 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 16 18
+
+   * - Corner
+     - Linear range ends (V)
+     - Release (V)
+     - Return (V)
+     - VDDG less release (V)
+   * - tt
+     - 1.50
+     - 2.24
+     - 2.11
+     - 1.06
+   * - tt_3v0
+     - 1.26
+     - 1.97
+     - 1.86
+     - 1.03
+   * - ss_hot
+     - 1.31
+     - 2.10
+     - 1.97
+     - 0.90
+   * - ss_cold
+     - 1.24
+     - 1.83
+     - 1.73
+     - 1.17
+   * - ff_hot
+     - 1.50
+     - 2.45
+     - 2.29
+     - 0.85
+   * - ff_cold
+     - 1.47
+     - 2.17
+     - 2.04
+     - 1.13
+
+These are the sizing's figures in ``design/limiter.json``. The ``sweep`` bench measures the knee, the release and the return on the schematic, and ``internal_release_above_knee_mv`` holds the release at least 100 mV above the knee at every corner.
+
+Quiescent current
+-----------------
+
+With the switch on and no load current, every current drawn from VDDG is set by a bias unit (the ``bias`` cell's current, res_xhigh_po from VDDG into an nfet diode), by Iref, or by an offset. The sizing sums them at each corner from the tables and the bias cell's solution, as below, and refuses a design whose total passes the specification's 100 uA at a corner, or whose worst of 40 mismatch samples at tt_3v0 does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50
+
+   * - Term
+     - Current
+   * - bias
+     - the bias cell's two branches, 2 Ib
+   * - sense amplifiers
+     - each tail (one unit) and its two output branches, 2 Ib each with the pair balanced
+   * - reference amplifier
+     - AR, 2 Ib
+   * - error amplifiers
+     - each tail (two units) and MP1's and MM2's branches, which carry four times the tail between them however the pair splits it, 10 Ib each
+   * - reference
+     - MR1 and MR2, Iref and its mirrored copy into MD
+   * - preset
+     - the replica's two units, the clamp chain's long pfet, and MR3's copy of Iref into DR
+   * - comparison clamps
+     - each idle clamp supplies its comparison device, m times I(MD)
+   * - sense offset
+     - each sense amplifier holds its node at COM plus its systematic offset, so the pass device sources that offset over the sense and main fingers in series (about 290 Ohm at tt), with its three copies on top. A negative offset draws nothing, because the path can only source
+   * - release detector
+     - the long nfet's leakage with SET at 0.80 V
+
+The worst of 40 samples is the 40/41 quantile of 20,000 draws of both sense amplifiers' offsets (the sizing's offset sigma, 1.24 mV at tt_3v0, about the systematic offset), added to every other term at tt_3v0. The spread of the bias unit itself is left out.
+
+The error amplifiers take 44 uA of the 98.6 uA predicted at ff_hot, against 10 uA each in the plan's budget, because MM1 carries four times its side's current into MP1 only to be mirrored 1:1. Taking the gain of 4 in the pfet mirror instead (MM1 one finger, MP2 four fingers of MP1) keeps the output stage's currents and brought the quiescent bench to 74.0 uA at ff_hot (``signoff sim signoff/limiter.toml quiescent --schematic``). It also moved the slowest of the 40 mismatch samples of the 10 mH step (sample 3, A to B) from 19.84 us to 20.87 us, and a ratio of 2 in each mirror gave 20.31 us (``step_l`` run folder of that sample, rerun with the amplifier edited). That sample enters the 5 % band 0.16 us before the 20 us row, with its current still 5 % high and falling slowly, so any change of the error amplifier moves it across. The split waits for the loop's redesign, and the quiescent row holds with 0.03 uA to spare at ff_hot meanwhile (``skims:review:quiescent_control``).
 
 Dynamics
 --------

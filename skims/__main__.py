@@ -79,6 +79,22 @@ def run_predictions(arguments):
         sys.exit(code)
 
 
+def run_published(arguments):
+    from skims import published
+
+    ours, runs, samples = published.build(arguments.design, arguments.limits, arguments.runs)
+    print("\n".join(published.summary(published.PUBLISHED, ours, runs, samples)))
+
+    words = ["python -m skims published"]
+    if display_path(arguments.design) != LIMITER_DESIGN:
+        words.append(f"--design {display_path(arguments.design)}")
+    if display_path(arguments.limits) != ngspice.LIMITS.as_posix():
+        words.append(f"--limits {display_path(arguments.limits)}")
+    words += [f"--runs {display_path(arguments.runs)}", f"--out {display_path(arguments.out)}"]
+    path = published.plot(published.PUBLISHED, ours, runs, arguments.out, " ".join(words))
+    print(f"wrote {display_path(path)}")
+
+
 def jobs(text):
     value = int(text)
     if value < 1:
@@ -126,6 +142,13 @@ def main(argv=None):
     command.add_argument("--values", default="build/signoff/limiter/spec/values.csv")
     command.add_argument("--pending", default="signoff/pending")
     command.set_defaults(run=run_predictions)
+
+    command = commands.add_parser("published", help="the published limiter's arithmetic and curve beside ours")
+    command.add_argument("--design", default=LIMITER_DESIGN)
+    command.add_argument("--limits", default=str(ngspice.LIMITS))
+    command.add_argument("--runs", required=True, help="the sweep bench's corner folders")
+    command.add_argument("--out", default="build/published/published.png")
+    command.set_defaults(run=run_published)
 
     commands.choices["tables"].add_argument("--subset", help="also write the rows that the tests compare to this CSV file")
 

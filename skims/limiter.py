@@ -12,6 +12,7 @@ PORTS = {
     "sense_copy": ("X", "C", "R", "H", "G", "VDDG"),
     "preset": ("VR", "DR", "VCL", "PBIAS", "VDDG", "COM"),
     "regulator": ("D", "DR", "C", "L", "H", "G", "VR", "VCL", "PBIAS", "VDDG", "COM"),
+    "set_release": ("SET", "SGA", "SGB", "VDDG", "COM"),
     "power_stage": ("A", "B", "GA", "GB", "XA", "XB", "COM", "VDDG"),
 }
 
@@ -163,6 +164,7 @@ def limiter(sizes):
         instance("PRE", "preset", "VR", "DR", "VCL", "PBIAS", "VDDG", "COM"),
         instance("RA", "regulator", "D", "DR", "CA", "QA", "HA", "GA", "VR", "VCL", "PBIAS", "VDDG", "COM"),
         instance("RB", "regulator", "D", "DR", "CB", "QB", "HB", "GB", "VR", "VCL", "PBIAS", "VDDG", "COM"),
+        instance("REL", "set_release", "SET", "SGA", "SGB", "VDDG", "COM"),
     ]
     return Cell("limiter", PORTS["limiter"], tuple(elements))
 
@@ -239,11 +241,34 @@ def regulator(sizes):
     ))
 
 
+def set_release(sizes):
+    """Releases the limit while SET sits near VDDG: both sense paths are switched off, so neither error
+    amplifier nor take-over pull-down sees an overload and both gates stay at VDDG."""
+    size = sizes["set_release"]
+    return Cell("set_release", PORTS["set_release"], (
+        # NR falls once the setting leaves MS1 and MS2 less than the sink's current;
+        # MS2 drops out while released, so SET must come down further to return
+        pfet("MS1", "NR", "SET", "VDDG", size["sense"]),
+        pfet("MS2", "NR", "SET", "NH", size["sense"], size["hysteresis_fingers"]),
+        pfet("MS3", "NH", "REL", "VDDG", size["switch"]),
+        nfet("MN", "NR", "SET", "COM", size["sink"]),
+
+        pfet("MIP", "REL", "NR", "VDDG", sizes["inverter_pfet"]),
+        nfet("MIN", "REL", "NR", "COM", sizes["inverter_nfet"]),
+        pfet("MOP", "RELN", "REL", "VDDG", sizes["inverter_pfet"]),
+        nfet("MON", "RELN", "REL", "COM", sizes["inverter_nfet"]),
+
+        # pass-device gates to VDDG while released
+        pfet("MUA", "SGA", "RELN", "VDDG", size["pullup"]),
+        pfet("MUB", "SGB", "RELN", "VDDG", size["pullup"]),
+    ))
+
+
 def cells(sizes):
     """The control cells and the limiter, lowest first."""
     return (bias(sizes), amplifier("sense_amp", sizes), amplifier("reference_amp", sizes),
             amplifier("error_amp", sizes), reference(sizes), comparison(sizes), sense_copy(sizes), preset(sizes),
-            regulator(sizes), limiter(sizes))
+            regulator(sizes), set_release(sizes), limiter(sizes))
 
 
 def number(value):

@@ -131,6 +131,28 @@ PROPORTIONAL_GAIN_MAX = 1.8
 # active while the current is above about 95 % of the limit.
 HOLD_COPY_RATIO = 1.05
 
+# Release of the limit through SET. A pfet with its gate on SET against a long
+# nfet sink, also on SET, trips where the pfet runs out of overdrive, so the
+# threshold follows the same pfet threshold that ends the reference's linear
+# range. MS2 adds three more fingers until the release and drops out after it.
+SET_RELEASE_L_UM = 1.0
+SET_RELEASE_WIDTHS_UM = (1.0, 2.0, 4.0, 8.0, 16.0)
+SET_RELEASE_HYSTERESIS_FINGERS = 3
+SET_RELEASE_SINK = {"w_um": 0.42, "l_um": 16.0, "fingers": 1}
+SET_RELEASE_SWITCH = {"w_um": 4.0, "l_um": 0.5, "fingers": 1}
+SET_RELEASE_PULLUP = {"w_um": 1.0, "l_um": 0.5, "fingers": 1}
+# the release sits this far above the end of the linear range at every corner,
+# and trips with at least this much hysteresis
+RELEASE_ABOVE_KNEE_V = 0.4
+RELEASE_HYSTERESIS_V = 0.04
+
+# Quiescent current. The worst of the mismatch samples is taken as the
+# n / (n + 1) quantile of n samples of the sense offsets' current.
+QUIESCENT_ROW = "iq_ua"
+QUIESCENT_SAMPLES = 40
+QUIESCENT_DRAWS = 20000
+QUIESCENT_SEED = 1
+
 RESISTOR_LENGTHS_UM = (20.0, 200.0)
 RESISTOR_MODELS = (FIXED["bias"]["resistor"]["model"], RSET_MODEL)
 
@@ -160,6 +182,19 @@ def limit_window(path=ngspice.LIMITS):
     if low >= high:
         raise SizingError(f"{path}: the limit rows leave no window ({low:g} mA to {high:g} mA)")
     return low, high
+
+
+def row_bound(path, name, key):
+    """One bound of one row of the specification."""
+    path = Path(path)
+    data = ngspice.read_toml(path, SizingError)
+    rows = [row for row in data.get("spec", []) if isinstance(row, dict) and row.get("name") == name]
+    if len(rows) != 1:
+        raise SizingError(f"{path}: {len(rows) or 'no'} [[spec]] rows named {name}, 1 is needed")
+    value = rows[0].get(key)
+    if type(value) not in (int, float):
+        raise SizingError(f"{path}: {name}.{key} must be a number, got {value!r}")
+    return float(value)
 
 
 def load_fit(path):
@@ -319,6 +354,7 @@ class Context:
     resistor_mismatch: float
     stage: object
     window: tuple
+    quiescent_ua: float = 100.0
     cache: dict = dataclasses.field(default_factory=dict)
 
     def corner(self, name):
@@ -559,6 +595,147 @@ def choose_preset_replica(context, limits):
                       for name, limit in limits.items()})[1]
     width = min(PRESET_REPLICA_WIDTHS_UM, key=spread)
     return {"w_um": float(width), "l_um": PRESET_REPLICA_L_UM, "fingers": 1}
+
+
+def knee_setting(context, corner, sizes, rset_ohm):
+    """The setting where MR is left FOLLOWER_HEADROOM_V between the mirror's diode and Rset."""
+    mirror = sizes["reference_mirror"]
+    device = pfet(context.tables, corner.name, mirror["l_um"], mirror["w_um"])
+    low, high = 0.05, corner.vdd
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        try:
+            gate = device.diode(middle / rset_ohm / (mirror["w_um"] * mirror.get("fingers", 1)))
+        except SizingError:
+            high = middle
+            continue
+        if middle + gate + FOLLOWER_HEADROOM_V < corner.vdd:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def release_setting(context, corner, width, fingers):
+    """SET at which the detector's pfets, fingers of W / L, carry the sink's current with NR at mid-supply."""
+    sense = pfet(context.tables, corner.name, SET_RELEASE_L_UM, width)
+    sink = nfet(context.tables, corner.name, SET_RELEASE_SINK["l_um"], SET_RELEASE_SINK["w_um"])
+    middle_node = 0.5 * corner.vdd
+    low, high = 0.2, corner.vdd - 0.02
+    for _ in range(50):
+        setting = 0.5 * (low + high)
+        sourced = fingers * width * sense.id(corner.vdd - setting, corner.vdd - middle_node)
+        sunk = SET_RELEASE_SINK["w_um"] * sink.id(setting, middle_node)
+        if sourced > sunk:
+            low = setting
+        else:
+            high = setting
+    return 0.5 * (low + high)
+
+
+def release_terms(context, corner, width, rset_ohm, sizes):
+    rising = release_setting(context, corner, width, 1 + SET_RELEASE_HYSTERESIS_FINGERS)
+    falling = release_setting(context, corner, width, 1)
+    knee = knee_setting(context, corner, sizes, rset_ohm)
+    return {"release_v": rising, "return_v": falling, "hysteresis_mv": 1e3 * (rising - falling),
+            "knee_v": knee, "above_knee_mv": 1e3 * (rising - knee)}
+
+
+def choose_set_release(context, sizes, points):
+    """The narrowest detector pfet that releases RELEASE_ABOVE_KNEE_V above the end of the linear range
+    at every corner, with its hysteresis."""
+    for width in SET_RELEASE_WIDTHS_UM:
+        terms = [release_terms(context, corner, width, points[corner.name].rset_ohm, sizes)
+                 for corner in context.corners]
+        if all(term["above_knee_mv"] >= 1e3 * RELEASE_ABOVE_KNEE_V
+               and term["hysteresis_mv"] >= 1e3 * RELEASE_HYSTERESIS_V for term in terms):
+            return {"sense": {"w_um": width, "l_um": SET_RELEASE_L_UM, "fingers": 1},
+                    "hysteresis_fingers": SET_RELEASE_HYSTERESIS_FINGERS, "sink": SET_RELEASE_SINK,
+                    "switch": SET_RELEASE_SWITCH, "pullup": SET_RELEASE_PULLUP}
+    raise SizingError(f"set_release: no detector width up to {SET_RELEASE_WIDTHS_UM[-1]:g} um releases "
+                      f"{RELEASE_ABOVE_KNEE_V} V above the end of the linear range with "
+                      f"{1e3 * RELEASE_HYSTERESIS_V:g} mV of hysteresis at every corner")
+
+
+def amplifier_supply(context, corner, amp):
+    """An OTA's draw on VDDG while OUT drives only gates: its tail, and MP1's and MM2's branches, which
+    together carry the tail times the mirror ratio however the pair splits it."""
+    tail = amp["tail_fingers"] * bias_current(context, corner)
+    return tail * (1 + amp["output_fingers"])
+
+
+def sense_resistance(context, corner):
+    """The sensed device, sense fingers in reverse with the main fingers in series, near VDS = 0."""
+    stage = context.stage
+    part = tables.ron_width(context.tables.frames["nfet_g5v0d10v5"], "nfet_g5v0d10v5", corner.name,
+                            stage.length_um, table_width(stage.finger_width_um))
+    ron_width = float(np.interp(corner.vdd, part.index.to_numpy(), part.to_numpy()))
+    return (ron_width / (stage.sense_fingers * stage.finger_width_um)
+            + ron_width / (stage.main_fingers * stage.finger_width_um))
+
+
+def with_copies(sizes):
+    """The pass device's current and its three copies', over the pass device's."""
+    copies = 2 * sizes["sense_copy"]["w_um"] + sizes["hold_copy"]["w_um"]
+    return 1 + copies / (sizes["sense_pass"]["fingers"] * sizes["sense_pass"]["w_um"])
+
+
+def sense_offset_current(context, corner, sizes, offset_v):
+    """Current that one idle sense path draws from VDDG when its amplifier holds X at COM + offset.
+    The path can only source, so a negative offset draws nothing."""
+    if offset_v <= 0:
+        return 0.0
+    return offset_v / sense_resistance(context, corner) * with_copies(sizes)
+
+
+def sense_idle_offset(context, corner, sizes):
+    """The sense amplifier's systematic offset at idle, with its output at the pass device's gate."""
+    passing = sizes["sense_pass"]
+    device = pfet(context.tables, corner.name, passing["l_um"], passing["w_um"])
+    offset = 0.0
+    for _ in range(4):
+        current = max(sense_offset_current(context, corner, sizes, offset), 1e-9)
+        density = current / (passing["fingers"] * passing["w_um"])
+        try:
+            gate = device.gate(density, corner.vdd)
+        except SizingError:
+            gate = device.gate(1e-11, corner.vdd)
+        offset = amplifier_systematic(context, corner, sizes["sense_amp"], corner.vdd - gate)
+    return offset
+
+
+def quiescent_terms(context, corner, sizes, point):
+    """Current drawn from VDDG with the switch on and no load current, term by term, in A."""
+    bias = bias_current(context, corner)
+    diode = point.iref_a * (1 + point.mirror_error)
+    comparison = sizes["comparison"]
+    release = sizes["set_release"]["sink"]
+    sink = nfet(context.tables, corner.name, release["l_um"], release["w_um"])
+    offset = sense_idle_offset(context, corner, sizes)
+    return {
+        "bias": 2 * bias,
+        "sense_amps": 2 * amplifier_supply(context, corner, sizes["sense_amp"]),
+        "reference_amp": amplifier_supply(context, corner, sizes["reference_amp"]),
+        "error_amps": 2 * amplifier_supply(context, corner, sizes["error_amp"]),
+        "reference": point.iref_a + diode,
+        "preset": preset_bias(context, corner, point),
+        "comparison_clamps": 2 * diode * comparison["copy_fingers"] / comparison["diode_fingers"],
+        "sense_offset": 2 * sense_offset_current(context, corner, sizes, offset),
+        "set_release": release["w_um"] * sink.id(VSET_V, corner.vdd),
+    }
+
+
+def quiescent_samples(context, corner, sizes, terms):
+    """The worst of QUIESCENT_SAMPLES mismatch samples, from the sense amplifiers' offset sigma."""
+    sigma, _ = amplifier_offset(context, corner, sizes["sense_amp"])
+    systematic = sense_idle_offset(context, corner, sizes)
+    generator = np.random.default_rng(QUIESCENT_SEED)
+    offsets = systematic + sigma * generator.standard_normal((QUIESCENT_DRAWS, 2))
+    drawn = np.clip(offsets, 0, None).sum(axis=1) / sense_resistance(context, corner) * with_copies(sizes)
+    others = sum(terms.values()) - terms["sense_offset"]
+    quantile = QUIESCENT_SAMPLES / (QUIESCENT_SAMPLES + 1)
+    return {"sense_offset_sigma_mv": 1e3 * sigma, "systematic_mv": 1e3 * systematic,
+            "worst_ua": 1e6 * (others + float(np.quantile(drawn, quantile)))}
 
 
 def operating_point(context, corner, sizes, ratio, rset_l_um):
@@ -831,6 +1008,7 @@ def size(context):
     sizes["zero_resistor"] = choose_zero(context, sizes, ratio, points)
     sizes["preset_replica"] = choose_preset_replica(context, {name: point.limit_ma * 1e-3
                                                               for name, point in points.items()})
+    sizes["set_release"] = choose_set_release(context, sizes, points)
     return sizes, ratio
 
 
@@ -861,6 +1039,8 @@ def predict(context, sizes, ratio):
             "preset_error_mv": 1e3 * preset_error(context, corner, sizes["preset_replica"]["w_um"],
                                                   point.limit_ma * 1e-3),
         })
+        quiescent = quiescent_terms(context, corner, sizes, point)
+        release = release_terms(context, corner, sizes["set_release"]["sense"]["w_um"], point.rset_ohm, sizes)
         entry = {
             "limit_ma": point.limit_ma,
             "iref_ua": point.iref_a * 1e6,
@@ -871,7 +1051,12 @@ def predict(context, sizes, ratio):
             "sigma_shares_pct": sigmas,
             "ron_ohm": ron,
             "loop": loop,
+            "quiescent_ua": 1e6 * sum(quiescent.values()),
+            "quiescent_terms_ua": {name: 1e6 * value for name, value in quiescent.items()},
+            "set_release": release,
         }
+        if corner.name == MISMATCH_CORNER:
+            entry["quiescent_samples"] = quiescent_samples(context, corner, sizes, quiescent)
         predictions[corner.name] = {direction: entry for direction in LIMIT_ROWS}
     return predictions
 
@@ -902,6 +1087,16 @@ def check(context, predictions):
         name, value = worst({name: entry["ab"]["loop"][key] for name, entry in predictions.items()})
         if value > SETTLE_BUDGET_US:
             raise SizingError(f"{key[:-3]} at {name}: {value:.2f} us is over the {SETTLE_BUDGET_US:g} us budget")
+    name, value = worst({name: entry["ab"]["quiescent_ua"] for name, entry in predictions.items()})
+    if value > context.quiescent_ua:
+        terms = predictions[name]["ab"]["quiescent_terms_ua"]
+        largest, _ = worst(terms)
+        raise SizingError(f"quiescent at {name}: {value:.1f} uA is over the specification's {context.quiescent_ua:g} uA, "
+                          f"most from {largest} ({terms[largest]:.1f} uA)")
+    value = predictions[MISMATCH_CORNER]["ab"]["quiescent_samples"]["worst_ua"]
+    if value > context.quiescent_ua:
+        raise SizingError(f"quiescent at {MISMATCH_CORNER}: the worst of {QUIESCENT_SAMPLES} samples is predicted at "
+                          f"{value:.1f} uA, over the specification's {context.quiescent_ua:g} uA")
     sigma = predictions[MISMATCH_CORNER]["ab"]["sigma_pct"]
     if sigma > SIGMA_BUDGET_PCT:
         share, _ = worst(predictions[MISMATCH_CORNER]["ab"]["sigma_shares_pct"])
@@ -927,7 +1122,7 @@ def build(limits=ngspice.LIMITS, stage_path="design/power_stage.json", tables_ro
     except params.ParameterError as error:
         raise SizingError(str(error)) from None
     context = Context(corners, Tables(tables_root), load_fit(fit_path), resistor_lines(corners, root, jobs),
-                      kit_resistor_mismatch(), stage, window)
+                      kit_resistor_mismatch(), stage, window, row_bound(limits, QUIESCENT_ROW, "max"))
     sizes, ratio = size(context)
     predictions = predict(context, sizes, ratio)
     check(context, predictions)
@@ -939,7 +1134,8 @@ def build(limits=ngspice.LIMITS, stage_path="design/power_stage.json", tables_ro
         "sizes": rounded(sizes, 6),
         "budgets": {"sigma_pct": SIGMA_BUDGET_PCT, "sigma_shares_pct": SIGMA_SHARES_PCT,
                     "corner_pct": CORNER_BUDGET_PCT, "corner_shares_pct": CORNER_SHARES_PCT,
-                    "window_ma": list(window), "settle_ceiling_ma": SETTLE_CEILING_MA},
+                    "window_ma": list(window), "settle_ceiling_ma": SETTLE_CEILING_MA,
+                    "quiescent_ua": context.quiescent_ua},
         "predictions": rounded(predictions, 4),
     }
 
@@ -959,5 +1155,6 @@ def summary(design):
         point = entry["ab"]
         lines.append(f"  {name:8s} limit {point['limit_ma']:.3f} mA, sigma {point['sigma_pct']:.2f} %, "
                      f"copy {point['terms']['copy_vsd_pct']:+.2f} %, mirror {point['terms']['mirror_vsd_pct']:+.2f} %, "
-                     f"Ron {point['ron_ohm']:.2f} ohm")
+                     f"Ron {point['ron_ohm']:.2f} ohm, Iq {point['quiescent_ua']:.1f} uA, "
+                     f"release {point['set_release']['release_v']:.2f} V")
     return lines

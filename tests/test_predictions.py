@@ -74,6 +74,14 @@ def test_real_run(tmp_path, capsys):
     for direction, sigma in sigmas.items():
         predicted = design["tt_3v0"][direction]["sigma_pct"] / 100.0 * statistics.fmean(samples[direction])
         expected.append(abs(sigma / predicted - 1.0) * 100.0 <= 10.0)
+    for corner, entry in design.items():
+        for direction in ("ab", "ba"):
+            error = measured[(f"ron_{direction}_ohm", corner)] / entry[direction]["ron_ohm"] - 1.0
+            expected.append(abs(error) * 100.0 <= 10.0)
+    for corner, entry in design.items():
+        expected.append(abs(measured[("iq_ua", corner)] / entry["ab"]["quiescent_ua"] - 1.0) * 100.0 <= 10.0)
+    worst = max(float(record["value"]) for record in records if record["row"] == "iq_ua_mc")
+    expected.append(abs(worst / design["tt_3v0"]["ab"]["quiescent_samples"]["worst_ua"] - 1.0) * 100.0 <= 10.0)
 
     assert [comparison.passed for comparison in compared(REAL_VALUES, DESIGN)] == expected
     code, out, _ = run(capsys, REAL_VALUES, pending(tmp_path, listed=False), DESIGN)
@@ -91,11 +99,45 @@ def test_real_run(tmp_path, capsys):
     ("limit_ba_ma", "ss_hot", 1.099, "PASS"),
     ("limit_ab_sigma_ma", SMALL_SIGMA, 1.101, "MISS"),
     ("limit_ab_sigma_ma", SMALL_SIGMA, 1.099, "PASS"),
+    ("ron_ba_ohm", "ss_hot", 1.101, "MISS"),
+    ("ron_ab_ohm", "tt", 0.901, "PASS"),
+    ("ron_ab_ohm", "tt", 0.899, "MISS"),
+    ("iq_ua", "tt_3v0", 1.101, "MISS"),
+    ("iq_ua", "ss_hot", 1.099, "PASS"),
+    ("iq_ua_mc", "tt_3v0 sample 2", 1.101, "MISS"),
+    ("iq_ua_mc", "tt_3v0 sample 2", 0.95, "PASS"),
 ])
 def test_bound(tmp_path, capsys, row, where, factor, verdict):
     code, out, _ = run(capsys, shifted(tmp_path, {(row, where): factor}), pending(tmp_path, listed=False))
     assert code == (1 if verdict == "MISS" else 0)
     assert out.splitlines()[-1].startswith(verdict)
+
+
+@pytest.mark.parametrize("factors, worst", [
+    # the highest sample is the worst, wherever it stands
+    ({}, 70.0),
+    ({("iq_ua_mc", "tt_3v0 sample 2"): 0.5, ("iq_ua_mc", "tt_3v0 sample 4"): 1.05}, 67.2),
+    ({("iq_ua_mc", "tt_3v0 sample 2"): 0.5, ("iq_ua_mc", "tt_3v0 sample 1"): 1.1}, 67.1),
+])
+def test_quiescent_worst_sample(tmp_path, factors, worst):
+    found = [comparison for comparison in compared(shifted(tmp_path, factors))
+             if comparison.quantity == "quiescent, worst"]
+    assert len(found) == 1 and found[0].measured == pytest.approx(worst, rel=1e-9)
+    assert found[0].predicted == 70.0 and found[0].unit == "uA"
+
+
+def test_units(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(SMALL_VALUES.read_text().replace("ron_ab_ohm,tt,6.0,ohm", "ron_ab_ohm,tt,6.0,mohm"))
+    with pytest.raises(predictions.PredictionsError, match="ron_ab_ohm is in 'mohm', not ohm"):
+        compared(values)
+
+
+def test_quiescent_worst_low(tmp_path, capsys):
+    # every sample more than 10 % under the predicted worst (62.72 uA against 70 uA)
+    factors = {("iq_ua_mc", "tt_3v0 sample 2"): 0.5, ("iq_ua_mc", "tt_3v0 sample 4"): 0.98}
+    code, out, _ = run(capsys, shifted(tmp_path, factors), pending(tmp_path, listed=False))
+    assert code == 1 and "worst: quiescent, worst at tt_3v0 both, -10.40 %" in out
 
 
 # pending row
@@ -122,7 +164,11 @@ def test_pending_row(tmp_path, capsys):
     (SMALL_DESIGN, CASES / "predictions_no_row.csv", "no limit_ba_ma at ss_hot"),
     (SMALL_DESIGN, CASES / "predictions_no_sigma.csv", "no limit_ab_sigma_ma rows at tt_3v0"),
     (SMALL_DESIGN, CASES / "predictions_garbled.csv", "line 3: cannot read '2O.0' as a number"),
-], ids=["design_missing", "values_missing", "no_column", "no_row", "no_sigma", "garbled"])
+    (SMALL_DESIGN, CASES / "predictions_no_ron.csv", "no ron_ba_ohm at tt_3v0"),
+    (SMALL_DESIGN, CASES / "predictions_no_quiescent.csv", "0 iq_ua_mc samples at tt_3v0"),
+    (CASES / "predictions_design_no_worst.json", SMALL_VALUES, "quiescent_samples.worst_ua"),
+], ids=["design_missing", "values_missing", "no_column", "no_row", "no_sigma", "garbled", "no_ron", "no_quiescent",
+        "no_worst"])
 def test_broken_input(tmp_path, capsys, design, values, message):
     code, out, err = run(capsys, values, pending(tmp_path, listed=True), design)
     assert code == 2 and out == ""
@@ -142,7 +188,7 @@ def test_worst(tmp_path, capsys, tt, tt_3v0, worst):
 
 
 def test_sigma_conversion():
-    *_, ab, ba = compared(SMALL_VALUES)
+    ab, ba = (comparison for comparison in compared(SMALL_VALUES) if comparison.quantity.startswith("sigma"))
 
     # 2.5 % of the A-to-B samples' mean (18.5 + 19.5 + 20.5 + 19.5) / 4 = 19.5 mA
     assert ab.predicted == pytest.approx(0.4875, rel=1e-9)

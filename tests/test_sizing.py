@@ -273,3 +273,126 @@ def test_preset_bias(built, monkeypatch):
     monkeypatch.setattr(sizing, "bias_current", lambda context, corner: 2e-6)
     point = dataclasses.replace(point, iref_a=5e-6)
     assert sizing.preset_bias(context, corner, point) == pytest.approx(9.0525e-6, rel=1e-9)
+
+
+# quiescent current
+
+def with_quiescent(predictions, values, worst=None):
+    """A copy of the predictions with the total quiescent current replaced at each named corner."""
+    copied = {name: {direction: dict(entry) for direction, entry in corners.items()}
+              for name, corners in predictions.items()}
+    for name, value in values.items():
+        for entry in copied[name].values():
+            entry["quiescent_ua"] = value
+    if worst is not None:
+        for entry in copied[sizing.MISMATCH_CORNER].values():
+            entry["quiescent_samples"] = dict(entry["quiescent_samples"], worst_ua=worst)
+    return copied
+
+
+@pytest.mark.parametrize("first, second", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_quiescent_budget(built, first, second):
+    context = built.context
+    assert context.quiescent_ua == 100.0
+    others = {name: 50.0 for name in built.predictions}
+    sizing.check(context, with_quiescent(built.predictions, {**others, first: 99.99, second: 60.0}, worst=99.99))
+
+    # the corner over the specification is named, whichever order the corners come in
+    with pytest.raises(sizing.SizingError, match=f"quiescent at {first}: 100.0 uA is over"):
+        sizing.check(context, with_quiescent(built.predictions, {**others, first: 100.04, second: 60.0}))
+    with pytest.raises(sizing.SizingError, match=f"quiescent at {second}: 100.0 uA is over"):
+        sizing.check(context, with_quiescent(built.predictions, {**others, first: 60.0, second: 100.04}))
+
+    # the worst mismatch sample alone
+    with pytest.raises(sizing.SizingError, match="worst of 40 samples is predicted at 100.0 uA"):
+        sizing.check(context, with_quiescent(built.predictions, others, worst=100.04))
+
+
+def test_amplifier_supply(built, monkeypatch):
+    # 2 uA a bias unit. The error amplifier's tail is two units (4 uA), and MP1's
+    # and MM2's branches carry four times it between them, however the pair
+    # splits it: 4 + 16 = 20 uA. The sense amplifier at 1:1 draws its tail twice.
+    context, sizes = built.context, built.sizes
+    corner = context.corner(sizing.NOMINAL_CORNER)
+    monkeypatch.setattr(sizing, "bias_current", lambda context, corner: 2e-6)
+    assert sizing.amplifier_supply(context, corner, sizes["error_amp"]) == pytest.approx(20e-6)
+    assert sizing.amplifier_supply(context, corner, sizes["sense_amp"]) == pytest.approx(4e-6)
+
+
+def test_sense_offset_current(built):
+    # the sense finger and the main fingers in series, both from Ron W at VGS = VDDG;
+    # only a positive offset draws current, and the three copies add their share
+    context, sizes = built.context, built.sizes
+    corner = context.corner(sizing.NOMINAL_CORNER)
+    stage = context.stage
+    series = sizing.tables.ron_width(context.tables.frames["nfet_g5v0d10v5"], "nfet_g5v0d10v5", corner.name,
+                                     stage.length_um, stage.finger_width_um)
+    ron_width = series[round(corner.vdd, 2)]
+    resistance = ron_width / (stage.sense_fingers * stage.finger_width_um) + ron_width / (
+        stage.main_fingers * stage.finger_width_um)
+    assert sizing.sense_resistance(context, corner) == pytest.approx(resistance, rel=1e-3)
+    assert 200 < resistance < 400
+
+    copies = (2 * sizes["sense_copy"]["w_um"] + sizes["hold_copy"]["w_um"]) / (
+        sizes["sense_pass"]["fingers"] * sizes["sense_pass"]["w_um"])
+    assert sizing.sense_offset_current(context, corner, sizes, 1e-3) == pytest.approx(
+        1e-3 / resistance * (1 + copies), rel=1e-3)
+    assert sizing.sense_offset_current(context, corner, sizes, -1e-3) == 0.0
+
+
+@pytest.mark.parametrize("key, text, message", [
+    ("missing", "", "no \\[\\[spec\\]\\] rows named iq_ua"),
+    ("twice", '[[spec]]\nname = "iq_ua"\nmax = 100\n[[spec]]\nname = "iq_ua"\nmax = 90\n', "2 \\[\\[spec\\]\\] rows"),
+    ("garbled", '[[spec]]\nname = "iq_ua"\nmax = "a hundred"\n', "iq_ua.max must be a number"),
+])
+def test_quiescent_row(tmp_path, key, text, message):
+    path = tmp_path / f"{key}.toml"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.row_bound(path, "iq_ua", "max")
+    assert sizing.row_bound(LIMITS, "iq_ua", "max") == 100.0
+
+
+# release of the limit through SET
+
+def test_release_threshold(built):
+    # at the predicted release the four detector fingers and the sink carry the
+    # same current with NR at mid-supply, read back from the tables
+    context = built.context
+    size = built.sizes["set_release"]
+    for corner in context.corners:
+        setting = sizing.release_setting(context, corner, size["sense"]["w_um"], 1 + size["hysteresis_fingers"])
+        sense = sizing.pfet(context.tables, corner.name, size["sense"]["l_um"], size["sense"]["w_um"])
+        sink = sizing.nfet(context.tables, corner.name, size["sink"]["l_um"], size["sink"]["w_um"])
+        middle = corner.vdd / 2
+        sourced = 4 * size["sense"]["w_um"] * sense.id(corner.vdd - setting, middle)
+        sunk = size["sink"]["w_um"] * sink.id(setting, middle)
+        assert sourced == pytest.approx(sunk, rel=0.01), corner.name
+        assert setting < corner.vdd - 0.5, corner.name
+
+
+def test_release_choice(built, monkeypatch):
+    context, sizes = built.context, built.sizes
+    points = {corner.name: sizing.operating_point(context, corner, sizes, built.ratio, sizes["rset"]["l_um"])
+              for corner in context.corners}
+    chosen = sizing.choose_set_release(context, sizes, points)["sense"]["w_um"]
+    terms = [sizing.release_terms(context, corner, chosen, points[corner.name].rset_ohm, sizes)
+             for corner in context.corners]
+    margin = min(term["above_knee_mv"] for term in terms) / 1000
+    hysteresis = min(term["hysteresis_mv"] for term in terms) / 1000
+
+    # a bound just past the chosen width's worst corner takes a wider one
+    monkeypatch.setattr(sizing, "RELEASE_ABOVE_KNEE_V", margin + 0.002)
+    assert sizing.choose_set_release(context, sizes, points)["sense"]["w_um"] > chosen
+    monkeypatch.setattr(sizing, "RELEASE_ABOVE_KNEE_V", margin - 0.002)
+    assert sizing.choose_set_release(context, sizes, points)["sense"]["w_um"] == chosen
+
+    # no width gives a release 3 V above the knee
+    monkeypatch.setattr(sizing, "RELEASE_ABOVE_KNEE_V", 3.0)
+    with pytest.raises(sizing.SizingError, match="set_release: no detector width"):
+        sizing.choose_set_release(context, sizes, points)
+    monkeypatch.setattr(sizing, "RELEASE_ABOVE_KNEE_V", 0.4)
+    monkeypatch.setattr(sizing, "RELEASE_HYSTERESIS_V", 1.0)
+    with pytest.raises(sizing.SizingError, match="set_release: no detector width"):
+        sizing.choose_set_release(context, sizes, points)
+    assert hysteresis > 0.04

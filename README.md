@@ -8,7 +8,7 @@ The tool is proved on two blocks. The first is a bidirectional switch of two com
 
 The power stage (`power_stage`) is drawn and signed off on its own rows: the pair's on resistance and the sense ratio error after rc extraction, at every corner and over 40 mismatch samples. Its finger sizes come from `design/power_stage.json`, a first cut written by hand. The characterisation layer is built: triode and gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at every corner of the specification, and Pelgrom coefficients fitted to fixed-seed mismatch runs (`doc/tables.rst`).
 
-The limiter is sized and drawn as a schematic (`doc/sizing.rst`). `python -m skims size` chooses the sense ratio, Rset and the matched devices from the tables and writes `design/limiter.json` with its predictions, and the schematic writer draws the control cells and the `limiter` cell around the power stage. Each loop has a Miller R-C from its gate to its comparison node, preset while the loop is idle, a comparison-node clamp, a take-over pull-down and a release detector, and the sizing chooses the compensation from the tables and predicts the settling at each corner. On the schematic the limit and settling rows of both steps, with 50 Ohm and with 50 Ohm and 10 mH, hold at the six corners and over 40 samples (figures in `doc/sizing.rst`). The `loop` bench measures each loop's phase margin, which is below the 45 degrees of its own rows at several corners. The limiter has no layout yet, and the on resistance, quiescent, sweep and Coss benches and the undervoltage lockout are not built. Every row, bench, cell, view and fault of the specification that is still missing stands in `signoff/pending` with its reason.
+The limiter is sized and drawn as a schematic (`doc/sizing.rst`). `python -m skims size` chooses the sense ratio, Rset and the matched devices from the tables and writes `design/limiter.json` with its predictions, and the schematic writer draws the control cells and the `limiter` cell around the power stage. Each loop has a Miller R-C from its gate to its comparison node, preset while the loop is idle, a comparison-node clamp, a take-over pull-down and a release detector, and the sizing chooses the compensation from the tables and predicts the settling at each corner. SET tied to VDDG releases the limit through the `set_release` cell, which the sizing places above the end of the reference's linear range at every corner. On the schematic the limit and settling rows of both steps, with 50 Ohm and with 50 Ohm and 10 mH, hold at the six corners and over 40 samples, and so do the on-resistance and quiescent rows (figures in `doc/sizing.rst`). The sizing predicts the quiescent current term by term and Ron at each corner, and `python -m skims predictions` holds both within 10 % of the sign-off run. The `loop` bench measures each loop's phase margin, which is below the 45 degrees of its own rows at several corners, and the `sweep` bench shows that the limit is wrong below about 0.35 V of SET. `python -m skims published` sets the published design's arithmetic and limit-against-setting curve beside ours (`doc/published.rst`). The limiter has no layout yet, and the undervoltage lockout is not built. Every row, bench, cell, view and fault of the specification that is still missing stands in `signoff/pending` with its reason.
 
 ## Tools
 
@@ -22,7 +22,7 @@ The limiter is sized and drawn as a schematic (`doc/sizing.rst`). `python -m ski
 | OpenVAF | | compiling the Verilog-A model of the switch (not used yet) |
 | `signoff` | | sign-off of the blocks: DRC, LVS, extraction and the specification over corners and mismatch |
 
-`signoff` is installed on the machine and is not part of this repository. The kit is sky130A under `PDK_ROOT` (by default /opt/pdk). The Python packages are numpy, scipy, pandas and klayout (for klayout.db), with pytest for the tests, all installed from PyPI.
+`signoff` is installed on the machine and is not part of this repository. The kit is sky130A under `PDK_ROOT` (by default /opt/pdk). The Python packages are numpy, scipy, pandas, klayout (for klayout.db) and matplotlib (for the comparison plot), with pytest for the tests, all installed from PyPI.
 
 ## Running
 
@@ -31,7 +31,7 @@ make
 make test
 ```
 
-`make` is the main job. It builds the device tables and the mismatch fit, netlists the committed schematics, builds the layout, sizes the limiter again and writes a fresh copy of the generated views, then runs the sign-off and compares the sizing's predictions with it. `make test` runs the same steps with pytest after the characterisation, because the sizing's tests read the full tables.
+`make` is the main job. It builds the device tables and the mismatch fit, netlists the committed schematics, builds the layout, sizes the limiter again and writes a fresh copy of the generated views, then runs the sign-off, compares the sizing's predictions with it and sets the published design beside the sweep. `make test` runs the same steps with pytest after the characterisation, because the sizing's tests read the full tables.
 
 The characterisation has targets of its own:
 
@@ -43,7 +43,8 @@ The characterisation has targets of its own:
 | `make benchmark` | both, timed | the wall time of each |
 | `make size` | `python -m skims size` | `design/limiter.json`, from the tables and the fit |
 | `make schematic` | `python -m skims schematic` | the xschem views in `xschem/` |
-| `make predictions` | `python -m skims predictions` | the sizing's limit and sigma against the last sign-off run |
+| `make predictions` | `python -m skims predictions` | the sizing's limit, sigma, Ron and quiescent current against the last sign-off run |
+| `make published` | `python -m skims published` | the published design beside ours, from the last sign-off run's sweep (`PUBLISHED_PLOT=doc/published.png` for the committed figure) |
 
 ngspice runs go side by side, one thread each. `JOBS=N` sets how many run at once (every core by default).
 
