@@ -15,9 +15,6 @@ Vset SET COM 0.8
 * the default sparse solver.
 .option klu
 .nodeset v(GA)={ab ? 0.9 : vdd} v(RA_G)={ab ? 0.9 : vdd} v(GB)={ab ? vdd : 0.9} v(RB_G)={ab ? vdd : 0.9} v(D)=1.15
-* the release detector's latch, held at the setting's state; without it each
-* operating point fell through gmin stepping to source stepping
-.nodeset v(XREL.NR)={vdd} v(XREL.NH)={vdd} v(XREL.REL)=0 v(XREL.RELN)={vdd}
 Vsa sa 0 {8*ab}
 Rla sa la {ab ? 50 : 1m}
 Lla la A {ab*henry}
@@ -26,7 +23,10 @@ Rlb sb lb {ab ? 1m : 50}
 Llb lb B {(1-ab)*henry}
 
 * the limiter's cells, wired as in the limiter, with each regulator's gate
-* output on a net of its own
+* output on a net of its own. The release detector is left out: at SET 0.80 V
+* it only holds an off pfet on each sense gate, and with it in the deck every
+* B to A operating point fell through gmin stepping to source stepping, which
+* took several minutes on the extracted power stage.
 XSTAGE A B GA GB XA XB COM VDDG power_stage
 XBIAS PBIAS VDDG COM bias
 XAB XB COM SGB PBIAS VDDG COM sense_amp
@@ -38,7 +38,6 @@ XCMP D CA CB COM comparison
 XPRE VR DR VCL PBIAS VDDG COM preset
 XRA D DR CA QA HA RA_G VR VCL PBIAS VDDG COM regulator
 XRB D DR CB QB HB RB_G VR VCL PBIAS VDDG COM regulator
-XREL SET SGA SGB VDDG COM set_release
 
 * loop breaks: 0 V in series and 0 A into the stage's gate, so the op stays closed
 Vbreak_a GA RA_G dc 0 ac 0

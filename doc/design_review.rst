@@ -298,4 +298,58 @@ The hold of finding 28, which reads the current through MKH, went to a fresh rev
      - None yet, for the loop redesign.
      - A low-source step of the overload bench (planned, ``skims:review:low_drain_step``).
 
+Ninth review: release through SET
+---------------------------------
+
+The release through SET (the ``set_release`` cell) and, as first proposed, a split of each error amplifier's output mirror (MM1 one finger, MP2 four fingers of MP1) went to a fresh reviewer with the requirements, the plan and the change. The reviewer worked the cases below on the drawn limiter at the six corners with real loads, in decks under ``doc/review/`` that ``make review`` runs (``bash doc/review/run.sh DECK`` runs one). The decks run res_xhigh_po at its typical sheet, because the kit's library sections carry no resistor corner, so the limits there sit near 18.7 mA at every corner. They ran no mismatch and no extracted netlist. The split of the mirror was withdrawn during the review (finding 37 and ``doc/sizing.rst``, "Quiescent current"), so the tree holds the amplifier from before it. Each deck that runs the whole limiter defines the amplifier it was written for ahead of the netlist, and the decks named ``_before`` define the one in the tree. Findings 34 and 36 were run with both. Findings 33, 35, 38 and 39 were run with the withdrawn amplifier only, and were not run again with the one in the tree.
+
+Release thresholds, the release against the linear range, SET tied to VDDG during the 10 mH step, SET dropped from VDDG to 0.80 V into 50 Ohm, the resistive step and the loop margin found no fault. The thresholds came within 20 mV of the sizing's prediction (release 1.830 V to 2.428 V, hysteresis 89.5 mV to 152.9 mV, ``release_threshold``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - SET is dropped from VDDG to 0.80 V while the released switch carries 8 V into 50 Ohm and 10 mH (134 mA to 147 mA). The loop pulls the gate down within 1.2 us to 1.5 us, and the inductor drives the drain of the regulating device to 201 V at tt, 323 V at ss_cold and 79 V at ff_hot against its 10.5 V rating. The model has no drain breakdown, so in silicon the 102 uJ in the inductor goes into avalanche. The current is back in its band after 35 us to 48 us. A slow ramp of SET back through the return threshold does the same (78 V to 312 V). Decks ``release_takeover_l`` and ``release_ramp_l``.
+     - high
+     - Clamp each drain actively. When A or B rises above about 9.5 V over COM, the device's own gate is pulled up so it carries the inductor's current at that voltage, and the current falls to the limit in about 250 us. A limit that falls slowly after the release (under 0.9 mA/us) would cover this case but not other inductive overloads.
+     - The overload bench gets a return from release into 10 mH at six corners, with the peak of A and B held at 10.5 V as in the step benches.
+   * - 34
+     - At ss_hot the plain 0.5 V to 8 V step into 50 Ohm with SET held at 1.2 V (about 24 mA with res high) never settles. The current swings between 0 and 129 mA at 0.7 MHz for as long as the run lasts. SET at 1.5 V does the same, and at 2.06 V the step has not settled after 120 us. At ss_cold the same cycle (0.88 MHz, 0 to 116 mA and 122 mA) follows a drop of SET from VDDG to 1.2 V or 1.5 V, while the step from idle at those settings settles. On a slow SET ramp down from the release the current crosses 80 mA 340 times at ss_cold and 386 times at ss_hot, the last time at 1.03 V and 0.98 V. The amplifier from before the change gives the same cycle (0 to 126 mA at ss_hot), so it predates the change, and the release makes it reachable at ss_cold. Into 50 Ohm the loop has 31 deg of margin at ss_hot at the nominal setting, and at 1.2 V it has 21 deg at 1.03 MHz. Decks ``return_high_setting``, ``return_high_setting_before``, ``release_ramp``, ``near_release_3v0`` and ``loop_margin_high``.
+     - high
+     - Size the compensation for the highest setting the specification names (25 mA, 1.23 V with res high at ss_cold), not only for 0.80 V. This is the open phase-margin item carried to a higher current, so one fix covers both.
+     - The step bench gets a second setting of 1.2 V at six corners, and the overload bench a return from release to 1.2 V. The loop bench runs at 1.2 V as well.
+   * - 35
+     - A 50 ns pulse of SET to VDDG while the limit holds 8 V into 50 Ohm releases the limit. The current rises to 56 mA to 144 mA (3 to 7.7 times the limit), then falls to between 0.02 mA and 18.5 mA, and is back in its 5 % band after 5.9 us to 6.8 us. The same pulse to 1.5 V moves the current by at most 2.3 mA and settles in 0.4 us to 0.8 us. Deck ``set_glitch``.
+     - medium
+     - Delay the release, not the return, by a few microseconds. A capacitor on NR that only MN's few microamps discharge does this, and MS1 still recharges it at once.
+     - ``set_glitch`` in the overload bench, with the peak after the pulse held at three times the limit.
+   * - 36
+     - The quiescent bench holds SET at 0.80 V only. At ff_hot with typical res and the amplifier under review the block draws 63.2 uA there, 74.4 uA at 1.23 V (the 25 mA setting), 77.4 uA with SET tied to VDDG, and 118.6 uA at the release threshold on a 2 ms SET ramp, where the detector alone draws up to 33 uA within a few millivolts of SET. With the amplifier from before the change, which the tree holds again, the same cases give 85.4 uA, 97.1 uA, 100.1 uA and 141.4 uA, so SET tied to VDDG breaks the 100 uA row at typical res before the lockout is counted. The plan's lockout takes 20 uA at tt and 23.6 uA to 31.4 uA at ff_hot. Even with the amplifier under review the row then holds at ff_hot only at the nominal setting, and only while the lockout stays under about 26 uA (the sign-off run of the bench in the tree read 74.0 uA there with res low). Decks ``quiescent_terms``, ``quiescent_terms_before`` and ``release_threshold``.
+     - high
+     - While REL is high, switch off AR, the reference mirror and the comparison, which the released switch does not use. Build the detector's first inverter from long devices so its crossover stays under a microamp. Give the lockout its budget at ff_hot.
+     - The quiescent bench at SET 0.80 V, 1.23 V and tied to VDDG, and on a slow SET ramp through the release, once the lockout is in.
+   * - 37
+     - With 10 mH at ff_hot the step enters its band at 19.85 us with the amplifier under review and at 18.91 us with the one it replaces (16.92 us against 16.66 us at ss_hot, within 0.01 us at the other corners). The row is 20 us and the plan budgets 18 us. Res low raises the ff_hot limit about 18 %, and the current then has further to climb through 10 mH, so at the specification's ff_hot corner the row is likely missed. We did not run that corner. On its own the amplifier changes little: 0.6 dB to 1.3 dB less gain, 1.5 % to 4 % lower unity gain, a 3 % to 5 % slower fall, and the loop's phase margin moves by 0.25 deg at most. Decks ``step_10mh``, ``step_10mh_before``, ``ea_mirror``, ``loop_margin`` and ``loop_margin_before``.
+     - medium
+     - Run step_l at ff_hot with res low with both amplifiers before taking the change. If the margin is gone, try MP1's branch at two fingers, which keeps most of the saving.
+     - settle_l_ab_us and settle_l_ba_us at ff_hot in the sign-off.
+   * - 38
+     - With SET at 0.21 V, the 5 mA setting at tt, the step settles at 14.2 mA to 15.0 mA at tt and at 0 mA at ss_cold and ff_cold. At 0.30 V every corner is within 2 % of the line (6.96 mA to 7.11 mA). On a slow ramp of SET up from 0 V, ff_cold passes 137 mA at 0.1 V, so the switch is fully on. A DC sweep shows the same (13.4 mA at 0.1 V and 0.2 V at tt, 141 mA at 0.2 V at ff_cold), and the slow ramp that the sweep bench now runs gives a linearity of 55 % to 119 % at the four corners where it forms a line over more than 0.1 V. The release detector is idle at these settings, so the fault predates the change, and the new sweep bench is what shows it. Decks ``low_setting_step``, ``setting_ramp`` and ``setting_dc_sweep``.
+     - medium
+     - Find which idle level stops tracking Iref below about 0.25 V and make it track, or state the lowest setting that holds. The idle clamp level VCL and the preset level VR are fixed by PBIAS and do not follow Iref.
+     - A step at 0.21 V at six corners. linearity_pct (stretch) shows it once the sweep runs at every corner.
+   * - 39
+     - Released, the switch passes 134 mA to 147 mA from 8 V into 50 Ohm, and the device in reverse holds its drain 0.31 V to 0.53 V below COM for as long as the release lasts. With the junction of one drawn finger modelled it conducts 5.1 mA at ss_hot and 1.6 mA at ff_hot into the substrate. The plan adds the collector ring for the step's peak (0.44 V at 130 mA), which lasts microseconds. Decks ``released_junction`` and ``release_step_l``.
+     - low
+     - Size the collector ring for 5 mA continuous, or give the datasheet a released current above which the drain dips more than about 0.3 V.
+     - ``released_junction`` at ss_hot, and the same case on the extracted stage once it carries junction areas.
+
+Findings 33 to 36, 38 and 39 have no fix in this step, and each stands in ``signoff/pending`` under ``skims:review:``. Finding 37 is settled by withdrawing the split. Finding 38 is the case that the sweep bench found at the same time (``skims:review:low_setting``).
+
 Nothing in the specification was eased.

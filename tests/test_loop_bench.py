@@ -16,6 +16,9 @@ DESIGN = ROOT / "design" / "limiter.json"
 # the regulator whose gate each break sits behind, and the net on its side
 BROKEN = {"RA": "RA_G", "RB": "RB_G"}
 
+# cells of the limiter that the bench leaves out, with the reason in its deck
+LEFT_OUT = {"REL"}
+
 
 # wiring
 
@@ -38,11 +41,21 @@ def test_bench_wires_the_limiters_cells():
     cell = limiter_cell()
     expected = {}
     for element in cell.elements:
+        if element.name in LEFT_OUT:
+            continue
         nets = list(element.nets)
         if element.name in BROKEN:
             nets[element.pins.index("G")] = BROKEN[element.name]
         expected[element.name.upper()] = (element.symbol, tuple(nets))
     assert bench_instances() == expected
+
+
+def test_left_out_cells_are_the_release_detector():
+    # only the release detector is left out, and it drives nothing but the sense gates
+    cell = limiter_cell()
+    left = [element for element in cell.elements if element.name in LEFT_OUT]
+    assert [element.symbol for element in left] == ["set_release"]
+    assert "The release detector is left out" in BENCH.read_text()
 
 
 def test_breaks_join_each_gate_to_its_regulator():
