@@ -203,7 +203,93 @@ With the switch on and no load current, every current drawn from VDDG is set by 
 
 The worst of 40 samples is the 40/41 quantile of 20,000 draws of both sense amplifiers' offsets (the sizing's offset sigma, 1.24 mV at tt_3v0, about the systematic offset), added to every other term at tt_3v0. The spread of the bias unit itself is left out.
 
-The error amplifiers take 44 uA of the 98.6 uA predicted at ff_hot, against 10 uA each in the plan's budget, because MM1 carries four times its side's current into MP1 only to be mirrored 1:1. Taking the gain of 4 in the pfet mirror instead (MM1 one finger, MP2 four fingers of MP1) keeps the output stage's currents and brought the quiescent bench to 74.0 uA at ff_hot (``signoff sim signoff/limiter.toml quiescent --schematic``). It also moved the slowest of the 40 mismatch samples of the 10 mH step (sample 3, A to B) from 19.84 us to 20.87 us, and a ratio of 2 in each mirror gave 20.31 us (``step_l`` run folder of that sample, rerun with the amplifier edited). That sample enters the 5 % band 0.16 us before the 20 us row, with its current still 5 % high and falling slowly, so any change of the error amplifier moves it across. The split waits for the loop's redesign, and the quiescent row holds with 0.03 uA to spare at ff_hot meanwhile (``skims:review:quiescent_control``).
+The sign-off run of this change on the schematic (``build/signoff/limiter/spec/values.csv``) against the sizing, with ``python -m skims predictions`` holding each within 10 %:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 14 16 16
+
+   * - Corner
+     - Iq predicted (uA)
+     - Iq bench (uA)
+     - Difference
+     - Ron predicted (Ohm)
+     - Ron bench (Ohm)
+   * - tt
+     - 80.5
+     - 80.8
+     - +0.4 %
+     - 5.25
+     - 5.26
+   * - tt_3v0
+     - 73.4
+     - 73.2
+     - -0.2 %
+     - 5.60
+     - 5.61
+   * - ss_hot
+     - 66.1
+     - 66.0
+     - -0.2 %
+     - 7.95
+     - 7.96
+   * - ss_cold
+     - 62.6
+     - 62.5
+     - -0.1 %
+     - 4.65
+     - 4.66
+   * - ff_hot
+     - 98.6
+     - 99.98
+     - +1.4 %
+     - 6.76
+     - 6.76
+   * - ff_cold
+     - 93.0
+     - 93.2
+     - +0.1 %
+     - 4.05
+     - 4.06
+
+Over 40 samples at tt_3v0 the bench gave 66.9 uA to 87.5 uA (sigma 4.5 uA) against a predicted worst of 86.0 uA. At ff_hot the terms compare as below with the branch currents of the quiescent bench's operating point, summed device by device by ``doc/review/quiescent_branches.sp`` (``bash doc/review/run.sh quiescent_branches``), which includes the ff and res low files as the sign-off's ff_hot corner does and gives the bench's 99.98 uA. The take-over followers' 0.19 uA has no term of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Term at ff_hot
+     - Predicted (uA)
+     - Simulated (uA)
+   * - bias
+     - 4.40
+     - 4.42
+   * - sense amplifiers
+     - 8.81
+     - 9.02
+   * - reference amplifier
+     - 4.40
+     - 4.45
+   * - error amplifiers
+     - 44.03
+     - 44.33
+   * - reference (MR1, MR2)
+     - 11.59
+     - 11.58
+   * - preset (with MR3)
+     - 10.24
+     - 10.43
+   * - comparison clamps
+     - 8.30
+     - 8.13
+   * - sense offset
+     - 6.80
+     - 7.39
+   * - release detector
+     - 0.03
+     - 0.03
+
+The error amplifiers take 44 uA of the 98.6 uA predicted at ff_hot, against 10 uA each in the plan's budget, because MM1 carries four times its side's current into MP1 only to be mirrored 1:1. Taking the gain of 4 in the pfet mirror instead (MM1 one finger, MP2 four fingers of MP1) keeps the output stage's currents and cut the block's draw at ff_hot with typical res from 85.4 uA to 63.2 uA (ninth review, ``doc/review/quiescent_terms_before.sp`` and ``quiescent_terms.sp``). It also moved the slowest of the 40 mismatch samples of the 10 mH step (sample 3, A to B) from 19.84 us to 20.87 us (``doc/review/ea_split_sample3.sp`` and ``ea_split_sample3_before.sp``, which rerun that sample's seed). That sample enters the 5 % band 0.16 us before the 20 us row, with its current still 5 % high and falling slowly, and the split moved it across. The split waits for the loop's redesign, and the quiescent row holds with 0.03 uA to spare at ff_hot meanwhile (``skims:review:quiescent_control``).
 
 Dynamics
 --------

@@ -22,7 +22,8 @@ decks=(set_release uvlo_polarity settle_ceiling quiescent_terms quiescent_terms_
        release_threshold release_takeover release_takeover_l release_ramp release_ramp_l
        release_step_l released_junction set_glitch near_release_3v0 ea_mirror step_50ohm step_10mh
        step_10mh_before loop_margin loop_margin_before loop_margin_high setting_ramp
-       setting_dc_sweep return_high_setting return_high_setting_before low_setting_step low_setting)
+       setting_dc_sweep return_high_setting return_high_setting_before low_setting_step low_setting quiescent_branches
+       ea_split_sample3 ea_split_sample3_before)
 declare -A corners=(
   [set_release]="tt ss_cold ff_hot"
   [uvlo_polarity]="tt ss_cold ff_hot"
@@ -51,6 +52,9 @@ declare -A corners=(
   [return_high_setting_before]="ss_hot ss_cold"
   [low_setting_step]="tt tt_3v0 ss_hot ss_cold ff_hot ff_cold"
   [low_setting]="tt"
+  [quiescent_branches]="ff_hot"
+  [ea_split_sample3]="tt_3v0"
+  [ea_split_sample3_before]="tt_3v0"
 )
 declare -A names=(
   [set_release]="ratio_w10l1 rset_w10l1_v md_w10l1_v ratio_w4l4 rset_w4l4_v md_w4l4_v demand_5ohm_ma"
@@ -80,6 +84,9 @@ declare -A names=(
   [return_high_setting_before]="drop_1p2_low_ma drop_1p2_high_ma drop_1p2_mhz drop_1p5_low_ma drop_1p5_high_ma drop_1p5_mhz step_1p5_low_ma step_1p5_high_ma step_1p5_mhz step_1p2_low_ma step_1p2_high_ma step_1p2_mhz"
   [low_setting_step]="low_0p21_ma low_0p21_late_ma low_0p30_ma low_0p30_late_ma"
   [low_setting]="low_limit_ma d_v ca_v cb_v gb_v b_v"
+  [quiescent_branches]="iq_ua sum_ua bias_ua sense_amps_ua reference_amp_ua ea_eb_ua reference_ua preset_ua clamps_ua sense_offset_ua release_ua followers_ua"
+  [ea_split_sample3]="limit_ab_ma i20_ab_ma settle_ab_us"
+  [ea_split_sample3_before]="limit_ab_ma i20_ab_ma settle_ab_us"
 )
 
 # decks named on the command line, or every deck
