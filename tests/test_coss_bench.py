@@ -1,15 +1,13 @@
-import re
 from pathlib import Path
 
 import pytest
 from scipy.optimize import brentq
 
 from skims import ngspice
+import stand_in
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "coss.sp"
-CASES = ROOT / "tests" / "cases"
-INSTANCE = re.compile(r"^Xdut\s.*$", re.MULTILINE | re.IGNORECASE)
 FIGURES = ("coss_pf", "coss_ac_pf", "coss_ratio")
 
 SHARED_PF = 50
@@ -23,11 +21,7 @@ JUNCTION_M = 0.5
 
 
 def run_bench(case, folder, text=None):
-    text = BENCH.read_text() if text is None else text
-    assert len(INSTANCE.findall(text)) == 1
-    stand_in = (CASES / case).read_text().rstrip()
-    deck = INSTANCE.sub(lambda line: f"{stand_in}\n{line[0]}", text)
-    return ngspice.simulate(ngspice.Run("coss", deck, values=FIGURES), folder).values
+    return stand_in.run("coss", BENCH.read_text() if text is None else text, case, FIGURES, folder).values
 
 
 def junction_charge_pc(volts):

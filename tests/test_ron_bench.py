@@ -1,22 +1,16 @@
-import re
 from pathlib import Path
 
 import pytest
 
 from skims import ngspice
+import stand_in
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-CASES = ROOT / "tests" / "cases"
-INSTANCE = re.compile(r"^Xdut\s.*$", re.MULTILINE | re.IGNORECASE)
 
 
 def run_bench(bench, case, values, folder):
-    text = (BENCHES / f"{bench}.sp").read_text()
-    assert len(INSTANCE.findall(text)) == 1
-    stand_in = (CASES / case).read_text().rstrip()
-    deck = INSTANCE.sub(lambda line: f"{stand_in}\n{line[0]}", text)
-    return ngspice.simulate(ngspice.Run(bench, deck, values=values), folder).values
+    return stand_in.run(bench, (BENCHES / f"{bench}.sp").read_text(), case, values, folder).values
 
 
 # on resistance, both directions apart

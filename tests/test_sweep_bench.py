@@ -1,16 +1,14 @@
 import math
-import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from skims import ngspice
+import stand_in
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "sweep.sp"
-CASES = ROOT / "tests" / "cases"
-INSTANCE = re.compile(r"^Xdut\s.*$", re.MULTILINE | re.IGNORECASE)
 
 FIGURES = ("linearity_pct", "knee_v", "release_v", "return_v", "release_hyst_mv", "release_above_knee_mv",
            "load_reg_pct", "limit_0p8_ma")
@@ -28,11 +26,7 @@ STEP_V = 2e-3
 
 
 def run_bench(case, names, folder):
-    text = BENCH.read_text()
-    assert len(INSTANCE.findall(text)) == 1
-    stand_in = (CASES / case).read_text().rstrip()
-    deck = INSTANCE.sub(lambda line: f"{stand_in}\n{line[0]}", text)
-    return ngspice.simulate(ngspice.Run("sweep", deck, values=names), folder)
+    return stand_in.run("sweep", BENCH.read_text(), case, names, folder)
 
 
 def line_ma(set_v):
