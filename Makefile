@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: all tables pelgrom characterise benchmark size schematic views rebuilt netlist layout signoff predictions published pytest test review lock clean
+.PHONY: all tables pelgrom characterise benchmark size schematic views rebuilt netlist layout metal signoff predictions published pytest test review lock clean
 
 all:
 	$(MAKE) --no-print-directory characterise
@@ -88,6 +88,11 @@ layout:
 	ls build/layout/units/*.gds > /dev/null 2>&1 || { echo "layout: Magic wrote no unit GDS into build/layout/units" >&2; exit 1; }
 	$(PYTHON) -m skims layout
 	test -s build/gds/power_stage.gds || { echo "layout: build/gds/power_stage.gds is missing" >&2; exit 1; }
+	$(MAKE) --no-print-directory metal
+
+# Current in the power stage's metal against the kit's ratings
+metal:
+	$(PYTHON) -m skims metal
 
 # Sign-off
 signoff:

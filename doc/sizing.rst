@@ -360,7 +360,7 @@ The table gives the predictions in ``design/limiter.json`` beside the sign-off r
 
 With 10 mH the current enters its band as the load allows and the loop holds it there, so ``settle_l`` follows its prediction within 0.3 us at tt, tt_3v0 and the ff corners. At ss_hot and ss_cold the current overshoots by up to 5 % at take-over, so it enters the band for the last time 7.3 us and 2.6 us later than predicted. Over 40 samples at tt_3v0, ``settle`` ran from 2.16 us to 4.17 us and ``settle_l`` from 10.68 us to 19.82 us. The slowest sample overshot by 5.0 % at take-over and entered the band for the last time at 19.82 us, so the 10 mH row has only 0.2 us of margin over these 40 samples. The highest voltage of A or B was 8.00 V in the resistive step and 8.16 V with 10 mH, against the 10.5 V rating. ``ga_above_mv`` shows the gates at most 132 mV above VDDG (ss_hot), against 0.62 V before the preset.
 
-The ``loop`` bench breaks each loop at the gate of the power stage, whose extracted view it uses because the power stage is laid out. The phase margins are below the 45 degrees of the ``internal_pm_*`` rows at several corners, as the table shows. Into 50 Ohm the loop crosses over at 0.7 MHz to 1.1 MHz, where the sense path and the error amplifier add their phase, and with 10 mH it crosses at 14 kHz to 18 kHz with the zero well above. A 6 um zero gave 0.1 degrees into 50 Ohm at ss_cold and 7 degrees with 10 mH at ff_cold, and the 4 um zero trades the one for the other. Both stand open in ``signoff/pending``. The step benches settle all the same, because the preset leaves the loop little to correct and the ringing stays inside the 5 % band.
+The ``loop`` bench breaks each loop at the gate of the power stage, whose extracted view it uses because the power stage is laid out. The phase margins are below the 45 degrees of the ``internal_pm_*`` rows at several corners, as the table shows. Into 50 Ohm the loop crosses over at 0.7 MHz to 1.1 MHz, where the sense path and the error amplifier add their phase, and with 10 mH it crosses at 14 kHz to 18 kHz with the zero well above. A 6 um zero gave 0.1 degrees into 50 Ohm at ss_cold and 7 degrees with 10 mH at ff_cold, and the 4 um zero trades the one for the other. Both stand open in ``signoff/pending``. The table gives the A to B loop from the ``make test`` run after the power stage's metal was widened (``doc/power_stage.rst``), which moved each margin up by 0.2 to 1.3 degrees, and B to A lies within 0.6 degrees of it. The step benches settle all the same, because the preset leaves the loop little to correct and the ringing stays inside the 5 % band.
 
 .. list-table::
    :header-rows: 1
@@ -369,23 +369,23 @@ The ``loop`` bench breaks each loop at the gate of the power stage, whose extrac
      - 50 Ohm (deg)
      - 50 Ohm and 10 mH (deg)
    * - tt
-     - 66.2
-     - 12.4
+     - 67.0
+     - 12.9
    * - tt_3v0
-     - 40.5
-     - 18.3
+     - 41.2
+     - 18.8
    * - ss_hot
-     - 30.4
      - 30.8
+     - 31.0
    * - ss_cold
-     - 29.6
-     - 21.4
+     - 30.4
+     - 21.8
    * - ff_hot
-     - 69.8
-     - 13.3
+     - 70.5
+     - 13.9
    * - ff_cold
-     - 78.5
-     - 2.5
+     - 79.8
+     - 3.6
 
 The peak of the resistive step is still 6.3 to 8.9 times the limit, against the stretch row's 3. The current reaches 140 mA within the 100 ns ramp of the source, before the sense amplifier has moved its pass device, so the pull-down can only end the peak after about 0.4 us. After the peak the gate falls to about 0.3 V and the current to zero for about 2 us (``low_ab_ma``), while the integrator recovers.
 

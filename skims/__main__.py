@@ -1,4 +1,5 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -31,8 +32,22 @@ def run_layout(arguments):
     stage = params.load(arguments.params)
     plan = power_stage.build(stage, arguments.units, arguments.out)
     print(f"wrote {arguments.out}")
+    Path(arguments.metal).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.metal).write_text(json.dumps(plan.metal, indent=1) + "\n")
+    print(f"wrote {arguments.metal}")
     for key, value in plan.report.items():
         print(f"  {key} = {value}")
+
+
+def run_metal(arguments):
+    from skims.checks import metal
+
+    stage = params.load(arguments.params)
+    lef = arguments.lef or metal.kit_lef()
+    lines, code = metal.check(arguments.geometry, stage, arguments.limits, lef, arguments.report)
+    print("\n".join(lines))
+    if code:
+        sys.exit(code)
 
 
 def run_tables(arguments):
@@ -116,7 +131,17 @@ def main(argv=None):
     command.add_argument("--params", default="design/power_stage.json")
     command.add_argument("--units", default="build/layout/units")
     command.add_argument("--out", default="build/gds/power_stage.gds")
+    command.add_argument("--metal", default="build/layout/power_stage.metal.json",
+                         help="where the geometry that the metal check reads is written")
     command.set_defaults(run=run_layout)
+
+    command = commands.add_parser("metal", help="current in the power stage's metal against the kit's ratings")
+    command.add_argument("--params", default="design/power_stage.json")
+    command.add_argument("--geometry", default="build/layout/power_stage.metal.json")
+    command.add_argument("--limits", default=str(ngspice.LIMITS))
+    command.add_argument("--lef", help="technology LEF with the ratings (default: the kit's, under PDK_ROOT)")
+    command.add_argument("--report", default="build/layout/metal.txt")
+    command.set_defaults(run=run_metal)
 
     for name, out, text, run in (
         ("tables", "build/tables", "triode and gm/ID tables of the g5v0d10v5 devices at every corner", run_tables),

@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import os
 import re
 import shutil
@@ -9,6 +10,7 @@ import klayout.db as db
 import pytest
 
 from skims import params
+from skims.checks import metal
 from skims.layout import geometry, power_stage
 from skims.layout.geometry import Rect
 
@@ -170,12 +172,48 @@ def test_rings_enclose_the_array(built):
     assert plan.shapes["nwell"] and plan.shapes["tap"]
 
 
-def test_stripe_density_against_hand_calculation(built):
-    stage, plan, _ = built
-    # 5 stripes of 2.5 um for each terminal, on M3 and on M4: 160 mA over 25 um
+def test_stripe_widths(built):
+    _, plan, _ = built
+    # 5 stripes of 2.5 um for each terminal
     assert plan.report["stripes_A_um"] == pytest.approx(12.5)
-    assert plan.report["peak_A_ma_per_um"] == pytest.approx(6.4, rel=1e-9)
-    assert plan.report["continuous_B_ma_per_um"] == pytest.approx(0.96, rel=1e-9)
+    assert plan.report["stripes_B_um"] == pytest.approx(12.5)
+
+
+@pytest.fixture(scope="module")
+def metal_results(built, tmp_path_factory):
+    stage, plan, _ = built
+    path = tmp_path_factory.mktemp("metal") / "power_stage.metal.json"
+    path.write_text(json.dumps(plan.metal))
+    lines, code = metal.check(path, stage, ROOT / "signoff" / "limiter.limits.toml", metal.kit_lef())
+    ratings = metal.read_ratings(metal.kit_lef())
+    results = metal.judge(metal.items(plan.metal, ratings), ratings, stage.main_fingers,
+                          stage.strap_continuous_ma, stage.strap_peak_ma)
+    return lines, code, results
+
+
+def test_metal_within_the_kit_ratings(metal_results):
+    lines, code, _ = metal_results
+    assert code == 0, "\n".join(lines)
+
+
+def test_metal_densities_against_hand_calculation(metal_results):
+    _, _, results = metal_results
+    # a drain column takes two fingers of 1.6 mA at the 160 mA peak, on 0.6 um of met1
+    column = next(result for result in results if result.item.kind == "finger column" and result.item.name.startswith("A "))
+    assert column.peak_density == pytest.approx(3.2 / 0.6, rel=1e-9)
+    assert column.peak_rating == 6.1
+    # the A bus takes 100 main fingers and the sense finger, 24 mA over 100 fingers each, on 12 um of met4
+    bus = next(result for result in results if result.item.kind == "bus" and result.item.layer == "met4")
+    assert bus.continuous_density == pytest.approx(101 * 0.24 / 12, rel=1e-9)
+    assert bus.continuous_rating == 6.8
+
+
+def test_stripes_carry_every_finger_once(metal_results):
+    _, _, results = metal_results
+    # the via3 of each stripe carries the whole stripe, and the stripes take
+    # the drain of every main finger and of both sense fingers
+    via3 = [result for result in results if result.item.kind == "via3"]
+    assert sum(result.item.fingers for result in via3) == 2 * (100 + 1)
 
 
 def test_units_of_another_width_are_refused(units, tmp_path):

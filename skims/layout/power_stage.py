@@ -13,6 +13,8 @@ UNIT_PITCH = 2 * COLUMN
 ISLAND_GAP = 500
 UNIT2_HALF = 935
 UNIT1_HALF = 540
+# outer column of a row, inside the diffusion edge
+COLUMN_EDGE = UNIT2_HALF - COLUMN
 
 # vertical plan of a row, from its centre
 PAD_LOW, PAD_HIGH = 160, 390
@@ -22,18 +24,22 @@ BAND_INNER = 800
 BAND_EDGE = 150
 COM_BAND = 500
 
+# M1 drawn over the generator's 0.23 um source and drain columns, and the via1 patch on each
+COLUMN_METAL = {"unit2": 600, "unit1": 400}
+PATCH_WIDTH = 620
+
 # straps
 STRIPE_WIDTH = 2500
 STRIPE_SPACE = 500
 KELVIN_WIDTH = {"XA": 2000, "XB": 2000, "COM": 1000}
-BUS_HEIGHT = 6000
+BUS_HEIGHT = 12000
 BUS_GAP = 600
 RING_TAP = 600
+GAP_CLEARANCE = 100
 NWELL_WIDTH = 2000
 TAP_STRIP = 720
 
-# estimated electromigration limit of M3 and M4, mA per um of width; the kit gives none
-STRIPE_ESTIMATE_MA_PER_UM = 1.5
+METAL_KEYS = ("columns", "bands", "crossings", "stripes", "buses", "kelvin")
 
 
 @dataclass
@@ -44,6 +50,7 @@ class Plan:
     fingers: list = field(default_factory=list)
     report: dict = field(default_factory=dict)
     bands: dict = field(default_factory=dict)
+    metal: dict = field(default_factory=lambda: {key: [] for key in METAL_KEYS})
 
     def add(self, layer, rect):
         self.shapes.setdefault(layer, []).append(rect)
@@ -93,6 +100,7 @@ def build(params, unit_folder, output):
         diff = cells[kind].bbox_per_layer(layout.layer(*LAYERS["diff"]))
         if diff.right != expected:
             raise ValueError(f"{path}: diffusion half width {diff.right} nm, expected {expected}")
+    mcon = {kind: column_contacts(cells[kind], layout, kind, half) for kind in cells}
 
     # rows and their fingers
     rows_plan = []
@@ -115,12 +123,12 @@ def build(params, unit_folder, output):
 
     kelvin = {}
     for row, (y, items) in enumerate(rows_plan):
-        wire_row(plan, items, y, half, left_edge, right_edge, row == sense_row, kelvin)
+        wire_row(plan, items, y, half, left_edge, right_edge, row == sense_row, kelvin, mcon)
 
     top_row_y = rows_plan[-1][0]
     bottom_row_y = rows_plan[0][0]
     wire_sides(plan, rows_plan, half, left_edge, right_edge)
-    wire_straps(plan, rows_plan, half, left_edge, right_edge, kelvin, sense_row, params)
+    wire_straps(plan, rows_plan, half, left_edge, right_edge, kelvin, sense_row)
 
     # implants and marker over every row
     for y, items in rows_plan:
@@ -160,6 +168,8 @@ def build(params, unit_folder, output):
 
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))
+    plan.metal["cell"] = params.cell
+    plan.metal["main_fingers"] = params.main_fingers
     plan.report["rows"] = rows
     plan.report["row_pitch_um"] = pitch / 1000
     plan.report["bottom_row_um"] = bottom_row_y / 1000
@@ -186,6 +196,23 @@ def place_sense_row(left_units, right_units, y):
     shift = (items[0][1] + items[-1][1]) // 2
     shift -= shift % 10
     return [(kind, x - shift, row_y, name) for kind, x, row_y, name in items]
+
+
+def column_contacts(cell, layout, kind, half):
+    """mcon cuts on each source and drain column of a generated unit, by column offset."""
+    offsets = [cx for cx, _ in unit_columns(kind, 0, "MA" if kind == "unit2" else "DA")]
+    counts = dict.fromkeys(offsets, 0)
+    for polygon in db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["mcon"]))).each():
+        box = polygon.bbox()
+        if box.top > half or box.bottom < -half:
+            continue
+        centre = box.center().x
+        nearest = min(offsets, key=lambda offset: abs(offset - centre))
+        if abs(nearest - centre) <= COLUMN // 4:
+            counts[nearest] += 1
+    if not all(counts.values()):
+        raise ValueError(f"{cell.name}: a source or drain column has no mcon ({counts})")
+    return counts
 
 
 def unit_columns(kind, x, name):
@@ -216,16 +243,24 @@ def band(net, y, half):
     return y - COM_BAND, y + COM_BAND
 
 
-def wire_row(plan, items, y, half, left_edge, right_edge, is_sense_row, kelvin):
-    """Gate stubs and buses, column vias and the M2 bands of one row."""
+def wire_row(plan, items, y, half, left_edge, right_edge, is_sense_row, kelvin, mcon):
+    """Gate stubs and buses, column metal and vias, and the M2 bands of one row."""
     columns = {}
+    kinds = {}
+    contacts = {}
+    fingers = {}
     for kind, x, _, name in items:
         for cx, net in unit_columns(kind, x, name):
             columns.setdefault(cx, net)
             if columns[cx] != net:
                 raise ValueError(f"column at {cx} nm is both {columns[cx]} and {net}")
+            kinds[cx] = kind
+            contacts[cx] = mcon[kind][cx - x]
         for fx, gate in unit_gates(kind, x, name):
             plan.fingers.append((fx, y, gate, name))
+            for cx in (fx - COLUMN // 2, fx + COLUMN // 2):
+                fingers.setdefault(cx, {}).setdefault(name, 0)
+                fingers[cx][name] += 1
             if gate == "GA":
                 plan.add("met1", Rect(fx - 230, y + half + PAD_LOW, fx + 230, y + half + BUS_LOW))
             elif gate == "GB":
@@ -240,18 +275,24 @@ def wire_row(plan, items, y, half, left_edge, right_edge, is_sense_row, kelvin):
     plan.add("met1", Rect(row_left, y - half - BUS_HIGH, right_edge + 2900, y - half - BUS_LOW))
 
     for cx, net in sorted(columns.items()):
+        width = COLUMN_METAL[kinds[cx]]
+        plan.add("met1", Rect(cx - width // 2, y - half, cx + width // 2, y + half))
         bottom, top = band(net if net in ("A", "B") else "COM", y, half)
-        patch = Rect(cx - 150, bottom, cx + 150, top)
+        patch = Rect(cx - PATCH_WIDTH // 2, bottom, cx + PATCH_WIDTH // 2, top)
         plan.add("met1", patch)
-        plan.add_cuts("via1", patch, margin_x=75, margin_y=85)
+        cuts = plan.add_cuts("via1", patch, margin_x=75, margin_y=85)
+        plan.metal["columns"].append({"x": cx, "y": y, "net": net, "width_nm": width, "mcon": contacts[cx],
+                                      "via1": len(cuts), "fingers": fingers.get(cx, {})})
 
-    # M2 bands, the COM band cut around the sense nodes
+    # M2 bands, the COM band cut around the sense nodes. The A and B bands of
+    # every row run as wide as the sense row's, so that every stripe crosses them.
     xs = sorted(columns)
     for net in ("A", "B"):
         bottom, top = band(net, y, half)
-        strap = Rect(xs[0] - 250, bottom, xs[-1] + 250, top)
+        strap = Rect(left_edge + COLUMN_EDGE - 250, bottom, right_edge - COLUMN_EDGE + 250, top)
         plan.add("met2", strap)
         plan.bands[(net, y)] = strap
+        plan.metal["bands"].append({"net": net, "y": y, **rect_fields(strap)})
     bottom, top = band("COM", y, half)
     pieces = []
     current = None
@@ -265,8 +306,8 @@ def wire_row(plan, items, y, half, left_edge, right_edge, is_sense_row, kelvin):
         else:
             current[2] = cx
     for index, (net, lo, hi) in enumerate(pieces):
-        left = lo - 160
-        right = hi + 160
+        left = lo - PATCH_WIDTH // 2
+        right = hi + PATCH_WIDTH // 2
         if index == 0:
             left = left_edge - 1500
         if index == len(pieces) - 1:
@@ -275,6 +316,7 @@ def wire_row(plan, items, y, half, left_edge, right_edge, is_sense_row, kelvin):
             # reach over the sense drain, which has no via here, to land the wide Kelvin line
             right = max(right, lo + 1120)
         plan.add("met2", Rect(left, bottom, right, top))
+        plan.metal["bands"].append({"net": net, "y": y, **rect_fields(Rect(left, bottom, right, top))})
         if is_sense_row and index not in (0, len(pieces) - 1):
             kelvin[net] = Rect(left, bottom, right, top)
     if is_sense_row and set(kelvin) != {"XA", "XB", "COM"}:
@@ -303,7 +345,7 @@ def wire_sides(plan, rows_plan, half, left_edge, right_edge):
         plan.labels.append((gate, "met3", (x0 + x1) // 2, label_y))
 
 
-def wire_straps(plan, rows_plan, half, left_edge, right_edge, kelvin, sense_row, params):
+def wire_straps(plan, rows_plan, half, left_edge, right_edge, kelvin, sense_row):
     """M3 and M4 stripes to the A and B buses, and the Kelvin lines."""
     bottom_y = rows_plan[0][0]
     top_y = rows_plan[-1][0]
@@ -324,7 +366,8 @@ def wire_straps(plan, rows_plan, half, left_edge, right_edge, kelvin, sense_row,
         line = Rect(centre - KELVIN_WIDTH[net] // 2, sense_y - COM_BAND, centre + KELVIN_WIDTH[net] // 2, bus_a.top + 3000)
         lines[net] = line
         plan.add("met3", line)
-        plan.add_cuts("via2", Rect(max(line.left, piece.left), piece.bottom, min(line.right, piece.right), piece.top))
+        cuts = plan.add_cuts("via2", Rect(max(line.left, piece.left), piece.bottom, min(line.right, piece.right), piece.top))
+        plan.metal["kelvin"].append({"net": net, "y": sense_y, "via2": len(cuts), **rect_fields(line)})
         plan.labels.append((net, "met3", centre, bus_a.top + 2500))
     # the COM line joins the COM bands of the rows it crosses
     for row, (y, _) in enumerate(rows_plan):
@@ -351,26 +394,45 @@ def wire_straps(plan, rows_plan, half, left_edge, right_edge, kelvin, sense_row,
         widths[net] += STRIPE_WIDTH
         plan.add("met3", stripe)
         plan.add("met4", stripe)
-        plan.add_cuts("via3", stripe)
+        cuts = plan.add_cuts("via3", stripe)
+        plan.metal["stripes"].append({"index": index, "net": net, "via3": len(cuts), **rect_fields(stripe)})
         for y, _ in rows_plan:
             strap = plan.bands[(net, y)]
             left = max(stripe.left, strap.left)
             right = min(stripe.right, strap.right)
             if right - left >= 600:
-                plan.add_cuts("via2", Rect(left, strap.bottom, right, strap.top))
+                cuts = plan.add_cuts("via2", Rect(left, strap.bottom, right, strap.top))
+                plan.metal["crossings"].append({"net": net, "y": y, "stripe": index, "via2": len(cuts),
+                                                "left": left, "right": right})
 
-    peak = params.strap_peak_ma
-    continuous = params.strap_continuous_ma
     for net, total in widths.items():
         if total == 0:
             raise ValueError(f"no {net} stripe fits beside the Kelvin channel")
-        per_layer = total / 1000
-        plan.report[f"stripes_{net}_um"] = per_layer
-        plan.report[f"peak_{net}_ma_per_um"] = peak / (2 * per_layer)
-        plan.report[f"continuous_{net}_ma_per_um"] = continuous / (2 * per_layer)
-    plan.report["stripe_estimate_ma_per_um"] = STRIPE_ESTIMATE_MA_PER_UM
+        plan.report[f"stripes_{net}_um"] = total / 1000
+    # M3 under each bus, clear of the Kelvin lines, so that both layers of a
+    # stripe end on a bus; via3 joins the two between the stripes
+    for net, bus in (("A", bus_a), ("B", bus_b)):
+        plan.metal["buses"].append({"net": net, "layer": "met4", **rect_fields(bus)})
+        pieces = [bus]
+        if net == "A":
+            pieces = [Rect(bus.left, bus.bottom, channel[0], bus.top), Rect(channel[1], bus.bottom, bus.right, bus.top)]
+        for piece in pieces:
+            plan.add("met3", piece)
+            plan.metal["buses"].append({"net": net, "layer": "met3", **rect_fields(piece)})
+            covered = sorted((x, x + STRIPE_WIDTH) for index, x in enumerate(stripes)
+                             if (index % 2 == 0) == (net == "A") and piece.left <= x and x + STRIPE_WIDTH <= piece.right)
+            edges = [piece.left - GAP_CLEARANCE] + [edge for pair in covered for edge in pair] + [piece.right + GAP_CLEARANCE]
+            for left, right in zip(edges[::2], edges[1::2]):
+                if right - left > 2 * GAP_CLEARANCE:
+                    cut_area = Rect(left + GAP_CLEARANCE, bus.bottom, right - GAP_CLEARANCE, bus.top)
+                    if via_cuts("via3", cut_area):
+                        plan.add_cuts("via3", cut_area)
     plan.report["bus_a"] = bus_a
     plan.report["bus_b"] = bus_b
+
+
+def rect_fields(rect):
+    return {"left": rect.left, "bottom": rect.bottom, "right": rect.right, "top": rect.top}
 
 
 def draw_rings(plan):
