@@ -178,6 +178,7 @@ def test_worst_in_either_order(ratings):
     wide = strap_at(0.5, ratings)
     assert metal.worst([narrow, wide], "peak_use") is narrow
     assert metal.worst([wide, narrow], "peak_use") is narrow
+    assert metal.worst([wide, narrow], "use") is narrow
     with pytest.raises(metal.MetalError, match="nothing"):
         metal.worst([], "peak_use")
 
@@ -236,7 +237,7 @@ def test_summary_names_the_narrower_column_in_either_order(tmp_path):
         narrow = geometry["columns"][1 if order == 0 else 3]
         narrow["width_nm"] = 500
         lines, _ = run_small(tmp_path, geometry)
-        line = next(line for line in lines if line.startswith("finger column") and "peak:" in line)
+        line = next(line for line in lines if line.startswith("finger column"))
         assert f"{narrow['net']} column at x {narrow['x'] / 1000:g} um" in line
 
 

@@ -69,8 +69,12 @@ class Result:
         return self.peak_density / self.peak_rating
 
     @property
+    def use(self):
+        return max(self.continuous_use, self.peak_use)
+
+    @property
     def over(self):
-        return self.continuous_use > 1 or self.peak_use > 1
+        return self.use > 1
 
 
 def kit_lef():
@@ -436,12 +440,11 @@ def check(geometry_path, stage, limits_path, lef_path, report_path=None):
         group = [result for result in results if result.item.kind == kind]
         if not group:
             raise MetalError(f"{geometry_path}: no {kind} carries load current")
-        for measure, label in (("continuous_use", "cont"), ("peak_use", "peak")):
-            result = worst(group, measure)
-            lines.append(f"{kind:<14} {result.item.layer:<5} {size_text(result.item):>10} "
-                         f"{result.continuous_density:8.3f} {result.continuous_rating:7.2f} "
-                         f"{result.peak_density:8.3f} {result.peak_rating:7.2f}  {unit_of(result):<8} "
-                         f"{label}: {result.item.name}")
+        result = worst(group, "use")
+        lines.append(f"{kind:<14} {result.item.layer:<5} {size_text(result.item):>10} "
+                     f"{result.continuous_density:8.3f} {result.continuous_rating:7.2f} "
+                     f"{result.peak_density:8.3f} {result.peak_rating:7.2f}  {unit_of(result):<8} "
+                     f"{result.item.name}")
 
     if report_path:
         Path(report_path).parent.mkdir(parents=True, exist_ok=True)
@@ -451,9 +454,8 @@ def check(geometry_path, stage, limits_path, lef_path, report_path=None):
     over = [result for result in results if result.over]
     for result in over:
         which = "continuous" if result.continuous_use >= result.peak_use else "peak"
-        use = max(result.continuous_use, result.peak_use)
         lines.append(f"metal: over: {result.item.kind} {result.item.name} ({result.item.layer}, "
-                     f"{size_text(result.item)}) carries {which} current at {use:.2f} times its rating, "
-                     f"{(use - 1) * 100:.1f} % over")
+                     f"{size_text(result.item)}) carries {which} current at {result.use:.2f} times its rating, "
+                     f"{(result.use - 1) * 100:.1f} % over")
     lines.append(f"metal: {'FAIL' if over else 'pass'}: {len(over)} of {len(results)} items over their rating")
     return lines, 1 if over else 0
