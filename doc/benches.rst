@@ -17,13 +17,13 @@ The ``stage``, ``step``, ``step_l``, ``loop``, ``reference``, ``ron``, ``quiesce
      - ``ron_ab_ohm`` and ``ron_ba_ohm`` at 1 mA. ``ratio_ab_pct`` and ``ratio_ba_pct``, the sense ratio error (main current over sense current, over N, less 1) at 20 mA, sensed by SB from A to B and by SA from B to A.
    * - step (built)
      - ``limiter`` with a 50 Ohm load, source stepped from 0.5 V to 8 V in 100 ns at 5 us, SET at its nominal 0.80 V. A to B runs first, then B to A from the idle state again after a reset, so both directions see the same mismatch sample.
-     - ``limit_ab_ma``, ``limit_ba_ma`` at 60 us after the step, and the current 20 us and 120 us after it (``i20_ab_ma``, ``i120_ab_ma`` and the same from B to A), so a slow tail shows. ``settle_ab_us``, ``settle_ba_us``, the last entry into the 5 % band around the limit, counted from the step, or 121 us when the current leaves the band again. ``peak_ab_ratio``, ``peak_ba_ratio``. ``dip_mv``, the largest dip of A or B below COM from 20 us after the step, in either direction, held at 200 mV by ``internal_dip_mv`` so the sensed device's drain junction stays off at 125 C. ``peak_v``, the highest voltage of A or B against COM over both runs, held at the 10.5 V drain rating of nfet_g5v0d10v5 by ``internal_peak_v``. ``ga_above_mv``, the largest excursion of GA or GB above VDDG, and ``low_ab_ma``, ``low_ba_ma``, the lowest current between the peak and 60 us after the step.
+     - ``limit_ab_ma``, ``limit_ba_ma`` at 60 us after the step, and the current 20 us after it (``i20_ab_ma`` and the same from B to A), so a slow tail shows. ``settle_ab_us``, ``settle_ba_us``, the last entry into the 5 % band around the limit, counted from the step, or 61 us when the current leaves the band again before the run ends. Each run stops 1 us after the limit is read, because no row reads the current later. Up to 8636170 the runs went on to 120 us after the step, and each took twice as long. In the ``make test`` run of 8636170 the current there had moved from the limit by at most 0.003 % into 50 Ohm and 0.63 % with 10 mH, at the six corners. The ``overload`` bench holds the current for hundreds of microseconds. ``peak_ab_ratio``, ``peak_ba_ratio``. ``dip_mv``, the largest dip of A or B below COM from 20 us after the step, in either direction, held at 200 mV by ``internal_dip_mv`` so the sensed device's drain junction stays off at 125 C. ``peak_v``, the highest voltage of A or B against COM over both runs, held at the 10.5 V drain rating of nfet_g5v0d10v5 by ``internal_peak_v``. ``ga_above_mv``, the largest excursion of GA or GB above VDDG, and ``low_ab_ma``, ``low_ba_ma``, the lowest current between the peak and 60 us after the step.
    * - reference (built)
      - The ``bias``, ``reference``, ``comparison`` and ``sense_copy`` cells alone. CA and CB are held at V(D) as the error amplifiers hold them. Two sense copies share a gate set by a diode-connected pass device at the nominal sense current (18.75 mA over N + 1). One copy has its drain at V(D), the other at COM like its pass device.
      - ``mirror_error_pct``, I(MD) Rset / VSET - 1, with Rset taken as V(RN) over its current, so AR's offset is in it. ``copy_error_pct``, the first copy's current over the second's, less 1. Internal rows hold each within 0.6 % of the sizing's prediction at tt.
    * - step_l (built)
      - As ``step`` with 10 mH in series with the 50 Ohm load, both directions from the idle state.
-     - ``limit_ab_ma``, ``limit_ba_ma`` and ``settle_ab_us``, ``settle_ba_us`` as in ``step``, the current 20, 60 and 120 us after the step (``i20_ab_ma``, ``i60_ab_ma``, ``i120_ab_ma`` and the same from B to A), and ``peak_v``, held at 10.5 V by ``internal_peak_l_v``.
+     - ``limit_ab_ma``, ``limit_ba_ma`` and ``settle_ab_us``, ``settle_ba_us`` as in ``step``, the current 20 and 60 us after the step (``i20_ab_ma``, ``i60_ab_ma`` and the same from B to A), and ``peak_v``, held at 10.5 V by ``internal_peak_l_v``.
    * - loop (built)
      - The limiter's cells wired as ``limiter`` wires them, with the loop broken between each regulator's G pin and the power stage's gate by a 0 V source and a 0 A current source, so the operating point is kept. An 8 V source drives 50 Ohm, with and without 10 mH in series, so the loop regulates near the limit. Two AC runs per case give the loop gain by Middlebrook's double injection.
      - ``pm_ab_deg``, ``pm_ba_deg`` (50 Ohm), ``pm_l_ab_deg``, ``pm_l_ba_deg`` (10 mH), each at the crossing with the least margin, and the crossover frequencies. ``op_*_ma`` and ``gate_*_v`` show that the operating point regulates. Rows ``internal_pm_*`` hold each margin at 45 degrees. Without a crossing the deck prints 0.

@@ -17,11 +17,11 @@ HIGH_V = 8.0
 TOTAL_OHM = LOAD_OHM + SWITCH_OHM
 
 FIGURES = {
-    "step": ("limit_ab_ma", "i20_ab_ma", "i120_ab_ma", "peak_ab_ma", "peak_ab_ratio", "settle_ab_us", "dip_ab_mv",
-             "low_ab_ma", "limit_ba_ma", "i20_ba_ma", "i120_ba_ma", "peak_ba_ma", "peak_ba_ratio", "settle_ba_us",
+    "step": ("limit_ab_ma", "i20_ab_ma", "peak_ab_ma", "peak_ab_ratio", "settle_ab_us", "dip_ab_mv",
+             "low_ab_ma", "limit_ba_ma", "i20_ba_ma", "peak_ba_ma", "peak_ba_ratio", "settle_ba_us",
              "dip_ba_mv", "low_ba_ma", "dip_mv", "peak_v", "ga_above_mv"),
-    "step_l": ("limit_ab_ma", "i20_ab_ma", "i60_ab_ma", "i120_ab_ma", "settle_ab_us",
-               "limit_ba_ma", "i20_ba_ma", "i60_ba_ma", "i120_ba_ma", "settle_ba_us", "peak_v"),
+    "step_l": ("limit_ab_ma", "i20_ab_ma", "i60_ab_ma", "settle_ab_us",
+               "limit_ba_ma", "i20_ba_ma", "i60_ba_ma", "settle_ba_us", "peak_v"),
 }
 
 
@@ -53,18 +53,20 @@ def test_every_figure_printed(tmp_path, bench):
 @pytest.mark.parametrize("direction", ["ab", "ba"])
 def test_inductive_settling_follows_the_closed_form(tmp_path, direction):
     names = [f"{name}_{direction}_{unit}" for name, unit in
-             (("limit", "ma"), ("settle", "us"), ("i20", "ma"), ("i60", "ma"), ("i120", "ma"))]
+             (("limit", "ma"), ("settle", "us"), ("i20", "ma"), ("i60", "ma"))]
     values = run_bench("step_l", "step_resistor.sp", names, tmp_path)
     limit, settle, *currents = values.values()
     assert limit == pytest.approx(inductor_current_ma(60e-6), rel=0.01)
     assert settle == pytest.approx(band_entry_us(limit), rel=0.02)
-    assert currents == pytest.approx([inductor_current_ma(t * 1e-6) for t in (20, 60, 120)], rel=0.01)
+    assert currents == pytest.approx([inductor_current_ma(t * 1e-6) for t in (20, 60)], rel=0.01)
 
 
-@pytest.mark.parametrize("bench", ["step", "step_l"])
-def test_leaving_the_band_reads_121(tmp_path, bench):
-    values = run_bench(bench, "step_late.sp", ("settle_ab_us", "settle_ba_us"), tmp_path)
-    assert values == {"settle_ab_us": 121, "settle_ba_us": 121}
+# The inductor holds a resistive stand-in's current within the band for the last
+# microsecond, so the 10 mH case forces its current instead.
+@pytest.mark.parametrize("bench, case", [("step", "step_late.sp"), ("step_l", "step_late_l.sp")])
+def test_leaving_the_band_reads_61(tmp_path, bench, case):
+    values = run_bench(bench, case, ("settle_ab_us", "settle_ba_us"), tmp_path)
+    assert values == {"settle_ab_us": 61, "settle_ba_us": 61}
 
 
 # peaks
@@ -93,7 +95,7 @@ def test_band_never_left_voids_the_run(tmp_path, bench):
     with pytest.raises(ngspice.SimulationError, match=r"measure\s+entry_ab\s+when"):
         run_bench(bench, "step_constant.sp", ("settle_ab_us",), tmp_path)
     log = (tmp_path / bench / "ngspice.log").read_text()
-    assert "meas tran entry_ab when error=0.05 fall=last from=5u to=126u failed!" in log
+    assert "meas tran entry_ab when error=0.05 fall=last from=5u to=66u failed!" in log
     assert ngspice.read_values(log, ("limit_ab_ma",)) == {"limit_ab_ma": pytest.approx(20)}
     with pytest.raises(ngspice.SimulationError, match="settle_ab_us was not printed"):
         ngspice.read_values(log, ("settle_ab_us",))
