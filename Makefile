@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: all tables pelgrom characterise benchmark size schematic views rebuilt netlist layout metal signoff predictions published pytest test review lock clean
+.PHONY: all tables pelgrom characterise benchmark size schematic views rebuilt netlist layout metal signoff predictions published pytest test review overload lock clean
 
 all:
 	$(MAKE) --no-print-directory characterise
@@ -124,6 +124,53 @@ test:
 # Review decks, outside make test
 review:
 	bash doc/review/run.sh
+
+# Overload benches at five corners, outside make test, one bench at a time
+# because two runs of one bench share its folder. signoff sim exits 1 when a
+# row is missed, as the overload rows are on the present design, so its status
+# is not taken. The table build/overload/figures.md, a row for each figure and
+# a column for each corner, fails the target instead when a run printed no
+# figures or a figure is missing.
+OVERLOAD_BENCHES := overload_held overload_second overload_ramp overload_dwell overload_low_step overload_reversal
+OVERLOAD_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+
+overload:
+	rm -rf build/overload
+	mkdir -p build/overload
+	for bench in $(OVERLOAD_BENCHES); do \
+	  signoff sim signoff/limiter.toml $$bench --schematic --corner $(OVERLOAD_CORNERS) $(if $(JOBS),-j $(JOBS)) \
+	    > build/overload/$$bench.log 2>&1 || true; \
+	  cat build/overload/$$bench.log; \
+	done
+	awk -v benches="$(OVERLOAD_BENCHES)" -v corners=$(OVERLOAD_CORNERS) ' \
+	  $$2 ~ /:$$/ { \
+	    corner = substr($$2, 1, length($$2) - 1); ran[$$1, corner] = 1; rest = $$0; sub(/^[^:]*: /, "", rest); \
+	    count = split(rest, pairs, ", "); \
+	    for (i = 1; i <= count; i++) { \
+	      if (pairs[i] !~ /^[A-Za-z0-9_]+=[^=]+$$/) { print FILENAME ": " $$0 > "/dev/stderr"; failed++; continue } \
+	      split(pairs[i], part, "="); key = $$1 "." part[1]; \
+	      if (!(key in seen)) { seen[key] = 1; order[++rows] = key } \
+	      value[key, corner] = part[2] \
+	    } \
+	  } \
+	  END { \
+	    columns = split(corners, names, ","); header = "| Figure |"; rule = "|---|"; \
+	    for (c = 1; c <= columns; c++) { header = header " " names[c] " |"; rule = rule "---|" } \
+	    print header; print rule; \
+	    for (r = 1; r <= rows; r++) { \
+	      line = "| " order[r] " |"; \
+	      for (c = 1; c <= columns; c++) { \
+	        if ((order[r], names[c]) in value) line = line " " value[order[r], names[c]] " |"; \
+	        else { line = line " missing |"; failed++ } \
+	      } \
+	      print line \
+	    } \
+	    count = split(benches, bench, " "); \
+	    for (b = 1; b <= count; b++) for (c = 1; c <= columns; c++) \
+	      if (!((bench[b], names[c]) in ran)) { print bench[b] " printed nothing at " names[c] > "/dev/stderr"; failed++ } \
+	    exit (failed > 0) \
+	  }' $(foreach bench,$(OVERLOAD_BENCHES),build/overload/$(bench).log) > build/overload/figures.md
+	cat build/overload/figures.md
 
 # Copies the locked specification. CI never calls this target.
 lock:

@@ -1,4 +1,4 @@
-* loop: phase margin and crossover of each current-limit loop at its regulating point, 50 ohm and 50 ohm with 10 mH
+* loop: phase margin and crossover of each current-limit loop at its regulating point, 50 ohm and 50 ohm with 10 mH, and A to B with 0.35 V across MA
 
 * the whole block floats on COM; 1 GOhm keeps COM defined
 Rcom COM 0 1G
@@ -7,18 +7,18 @@ Vset SET COM 0.8
 
 * ab = 1 drives A through the load with B at the bench ground, ab = 0 the mirror;
 * the idle side keeps 1 mOhm and no inductance to ground
-.param ab=1 henry=0
+.param ab=1 henry=0 source=8 guess=0.9
 
 * The operating point with the extracted power stage took over ten minutes of
 * gmin stepping without a guess, so each case starts from its regulating state.
 * KLU solves each AC point of the extracted stage about ten times faster than
 * the default sparse solver.
 .option klu
-.nodeset v(GA)={ab ? 0.9 : vdd} v(RA_G)={ab ? 0.9 : vdd} v(GB)={ab ? vdd : 0.9} v(RB_G)={ab ? vdd : 0.9} v(D)=1.15
-Vsa sa 0 {8*ab}
+.nodeset v(GA)={ab ? guess : vdd} v(RA_G)={ab ? guess : vdd} v(GB)={ab ? vdd : guess} v(RB_G)={ab ? vdd : guess} v(D)=1.15
+Vsa sa 0 {source*ab}
 Rla sa la {ab ? 50 : 1m}
 Lla la A {ab*henry}
-Vsb sb 0 {8*(1-ab)}
+Vsb sb 0 {source*(1-ab)}
 Rlb sb lb {ab ? 1m : 50}
 Llb lb B {(1-ab)*henry}
 
@@ -46,16 +46,22 @@ Vbreak_b GB RB_G dc 0 ac 0
 Ibreak_b COM GB dc 0 ac 0
 
 .control
-set cases = ( ab ba l_ab l_ba )
-set sides = ( a b a b )
-set forward = ( 1 0 1 0 )
-set henries = ( 0 0 10m 10m )
+set cases = ( ab ba l_ab l_ba t_ab )
+set sides = ( a b a b a )
+set forward = ( 1 0 1 0 1 )
+set henries = ( 0 0 10m 10m 0 )
+* gate guesses; MA carries the limit at about 1.25 V in the triode case
+set guesses = ( 0.9 0.9 0.9 0.9 1.25 )
 
-foreach index 1 2 3 4
+foreach index 1 2 3 4 5
   set case = $cases[$index]
   set side = $sides[$index]
   alterparam ab = $forward[$index]
   alterparam henry = $henries[$index]
+  alterparam guess = $guesses[$index]
+  if $index eq 5
+    alterparam source = $triode_source
+  end
   reset
 
   * regulating point
@@ -64,13 +70,27 @@ foreach index 1 2 3 4
   let gate_{$case}_v = v(g{$side}) - v(com)
   print op_{$case}_ma gate_{$case}_v
 
+  * The triode case puts 0.35 V across MA at the limit that this case found,
+  * with this case's sensed drop below it, so no corner needs a level of its own.
+  if $index eq 1
+    let triode = op_ab_ma / 1000 * 50 + 0.35 + v(com)
+    set triode_source = $&triode
+  end
+  if $index eq 5
+    let vds_t_ab_v = v(a) - v(com)
+    print vds_t_ab_v
+  end
+
   * voltage and current injection
+  * Every crossing lies between 14 kHz and 1.02 MHz at every corner. Swept from
+  * 1 Hz to 1 GHz, the loop gain stayed above 23 below 1 kHz and under 0.08
+  * above 4 MHz, so the narrower sweep keeps them all.
   alter vbreak_{$side} acmag=1
-  ac dec 50 1 1g
+  ac dec 50 1k 10meg
   set first = $curplot
   alter vbreak_{$side} acmag=0
   alter ibreak_{$side} acmag=1
-  ac dec 50 1 1g
+  ac dec 50 1k 10meg
 
   * loop gain
   * With 1 V injected in series and 1 A into the stage's gate, the closed-loop

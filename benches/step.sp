@@ -14,8 +14,8 @@ Rload sa A 50
 
 Xdut A B SET VDDG COM limiter
 
-* KLU gives the same figures as the default solver to ten digits, a fifth faster
-.option klu
+* KLU is left out: with it the operating point at ss_cold and ff_cold fell back to
+* a transient op, and the steps started from another state.
 
 .control
 set wr_singlescale
@@ -36,6 +36,9 @@ let settle_ab_us = (outside lt 0.05) ? (entry_ab - 5u) * 1e6 : 61
 let dip = 1000 * vecmax((v(com) - v(b)) * (time gt 25u))
 let other = 1000 * vecmax((v(com) - v(a)) * (time gt 25u))
 let dip_ab_mv = (dip gt other) ? dip : other
+let dip = 1000 * vecmax(v(com) - v(b))
+let other = 1000 * vecmax(v(com) - v(a))
+let crest_dip_ab_mv = (dip gt other) ? dip : other
 
 * undershoot after the peak
 * Samples off the peak are moved 1 s later, so vecmin finds the first sample at
@@ -72,6 +75,9 @@ let settle_ba_us = (outside lt 0.05) ? (entry_ba - 5u) * 1e6 : 61
 let dip = 1000 * vecmax((v(com) - v(b)) * (time gt 25u))
 let other = 1000 * vecmax((v(com) - v(a)) * (time gt 25u))
 let dip_ba_mv = (dip gt other) ? dip : other
+let dip = 1000 * vecmax(v(com) - v(b))
+let other = 1000 * vecmax(v(com) - v(a))
+let crest_dip_ba_mv = (dip gt other) ? dip : other
 
 let inside = (time ge 5u) * (time le 65u)
 let top = vecmax(current * inside - 1e6 * (1 - inside))
@@ -89,8 +95,9 @@ print peak_ba_ratio settle_ba_us dip_ba_mv low_ba_ma
 
 * worst of both runs
 let dip_mv = (tran1.dip_ab_mv gt dip_ba_mv) ? tran1.dip_ab_mv : dip_ba_mv
+let crest_dip_mv = (tran1.crest_dip_ab_mv gt crest_dip_ba_mv) ? tran1.crest_dip_ab_mv : crest_dip_ba_mv
 let peak_v = (tran1.high_ab_v gt high_ba_v) ? tran1.high_ab_v : high_ba_v
 let ga_above_mv = (tran1.above_ab_mv gt above_ba_mv) ? tran1.above_ab_mv : above_ba_mv
-print dip_mv peak_v ga_above_mv
+print dip_mv crest_dip_mv peak_v ga_above_mv
 .endc
 .end

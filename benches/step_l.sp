@@ -15,8 +15,8 @@ Lload sl A 10m
 
 Xdut A B SET VDDG COM limiter
 
-* KLU gives the same figures as the default solver to ten digits, a fifth faster
-.option klu
+* KLU is left out: with it the operating point at ss_cold and ff_cold fell back to
+* a transient op, and the steps started from another state.
 
 .control
 set wr_singlescale

@@ -196,22 +196,22 @@ Once the loops had their compensation, capacitor preset, comparison-node clamp a
      - With 10 mH the source drops back to 0.5 V at 60 us and steps to 8 V again at 72 us. After the release the gate climbs only at the integrator's rate, about 0.03 V/us to 0.08 V/us, so the loop is still active and its capacitor holds neither the preset nor the regulated state when the second step comes. The current rang with a 50 us period to 22.6 mA (limit 18.47 mA), A reached 10.89 V, and the current left its band until 52.9 us after the step at tt. At ff_hot it peaked at 26.0 mA, over the 24 mA row, and settled at 56.5 us.
      - high
      - A release detector in each regulator. A second copy of the sense current against four of the comparison unit's fingers raises L while the current is above 80 % of the limit, and T now needs L as well as a gate below VDDG. T rises at once, but falls only as MTS discharges CT, about 5 us, so the dip after a resistive step's peak does not release the loop. On the final design (with the changes of findings 25 and 26 and the 4 um zero) the same second step settled in 4.3 us (tt_3v0) to 19.5 us (ss_cold) at five corners. It still fails at ff_cold, 97.6 us with a peak of 27.7 mA and A at 16.9 V, because with 10 mH the current falls too slowly after the source drops to go below 80 % within the 12 us, so the loop is still active with its gate risen when the second step comes.
-     - A ``step_l`` variant with the release and the second step, in both directions at six corners, with ``peak_v`` and settling (planned, ``skims:review:second_overload``).
+     - ``overload_second`` bench, A to B, with ``internal_second_settle_us`` and ``internal_second_peak_v`` at ff_cold, ss_cold and ss_hot (built). In ``make overload`` the second overload settles in 4.8 us (tt) to 19.8 us (ss_cold) at four corners and in 113.8 us at ff_cold, where A reaches 16.98 V. Both rows stand open in ``signoff/pending``.
    * - 22
      - The source ramps from 0.5 V to 1.5 V over 200 us into 50 Ohm, so the loop takes over with about 0.6 V across the switch, where the regulated gate is 1.2 V to 1.3 V. T rises once the gate is near 2.2 V and connects the plate preset at VR (0.91 V), and the capacitor kicks the comparison node 0.57 V above its trip point. The current fell from 18.6 mA to 0.10 mA at tt and to 0.05 mA at ss_cold, and returned to its band 18 us later.
      - medium
      - None in this step. On the final design the lowest current after take-over was still 0.19 mA (ss_hot) to 0.52 mA (ss_cold). Gating the pull-down off once T is high changed nothing, so the collapse comes from the plate's wrong level itself, not from the pull-down. The preset holds the regulated gate for 8 V across the switch, and a take-over at a low drain voltage needs a higher one.
-     - A ramp bench reporting the lowest current after the current first reaches 95 % of the limit, at tt, ss_cold and ff_hot (planned, ``skims:review:ramp_takeover``).
+     - ``overload_ramp`` bench, A to B, with ``internal_ramp_low_pct`` at tt, ff_hot and ff_cold (built). It ramps the source over 1 ms to 8 V into 50 Ohm, and to 1.2 times the demand with 0.6 V across the switch at the limit. In ``make overload`` the current falls to 1.3 % (tt) to 3.6 % (ss_cold) of the limit on the first ramp and 3.4 % to 9.1 % on the second. Open in ``signoff/pending``.
    * - 23
      - When T falls after a release, MH pulls the gate-side plate to VR and the other plate follows through the capacitor. MQ can only recharge it from DR, which has MR3's 5 uA, so DR fell from 1.165 V to 0.89 V and the idle loop's preset moved by 0.22 V. A second overload 0.3 us after T fell settled in 10.7 us instead of 2.7 us (same direction) and 9.0 us instead of 4.1 us (the other).
      - medium
      - None in this step. The release detector now clears T while the gate is still near its regulated level, so the plate moves less than in the reviewer's case, which released from about 1.9 V. This was not run again.
-     - A ``step`` variant with the second step 0.3 us after T falls, in the same and the other direction (planned, ``skims:review:preset_restore``).
+     - ``doc/review/preset_restore.sp`` (``make review``, six corners, typical res, A to B first). T falls 5.1 us to 6.2 us after the source drops, and DR falls from 1.09 V to 1.22 V to between 0.98 V and 1.11 V. The second step settles in 6.7 us (ff_cold) to 11.8 us (ss_hot) in the same direction and 2.5 us to 4.1 us in the other, against 2.0 us to 4.5 us from idle in the ``step`` bench. Open in ``skims:review:preset_restore``.
    * - 24
      - While A to B regulates, A falls to 0 V and B rises to 8 V within 100 ns. GA is at 0.9 V, so MA's channel and drain junction carry the reversed current and SA does not see it, and loop B stays blind until EA has released GA, about 1 us later. The current stayed above three times the limit for 1.36 us, against 0.37 us from idle, and A fell 0.75 V below COM, against the 0.44 V for which the plan sizes the guard rings.
      - medium
      - None in this step. On the final design the same case gave 1.39 us and 0.76 V at tt, because the detector's 5 us delay is longer than EA's own release. A faster release on reversal, or guard rings sized for 0.75 V over 1.4 us, is still to be chosen.
-     - A reversal bench reporting the dip below COM and the time above three times the limit (planned, ``skims:review:reversal``).
+     - ``overload_reversal`` bench, 50 Ohm reversed within 100 ns at 35 us, with ``internal_reversal_high_us`` (1 us) and ``internal_reversal_low_v`` (-0.44 V) at their three worst corners (built). In ``make overload`` the current stays above three times the limit for 1.19 us (ff_cold) to 1.84 us (ss_cold), and A dips to -0.60 V (ff_cold) to -0.98 V (ss_hot). Open in ``signoff/pending``.
 
 Sixth review: the release detector
 ----------------------------------
@@ -231,17 +231,17 @@ The release detector of finding 21 and the clamp's switch MLE changed the regula
      - A 10 mH load regulates at 8 V, then at 40 us the source drops to 102 % to 120 % of what the limit allows, leaving 0.05 V to 0.4 V across the switch. The gate must then sit near 2 V, where the nfet switch MS stops passing it and MT loses its drive, so T falls 5 us later although L stays high. The loop goes idle, the current ramps up again, and it runs as a sawtooth between 81 % and 100 % of the limit at tt, tt_3v0 and ss_cold, every 127 us at 120 %.
      - high
      - MS is now a transmission gate (MSP, gate TN), and an active loop is held by MTA and MTB. The hold first read the error amplifier's pair and now reads the current itself (finding 28). With the 6 um zero of that time the 120 % case then held within -3.1 % and +3.1 % of the limit at four corners over the last 200 us of 600 us. With the final 4 um zero, chosen afterwards for the loop's phase margin into 50 Ohm, it cycles again below the limit: 14.8 mA to 18.7 mA at tt, 12.7 mA to 16.2 mA at ss_hot and 18.3 mA to 22.1 mA at ff_cold, because at a low drain voltage the gate moves the current only weakly and the lower gain lets the inductor run.
-     - A ``step_l`` variant that drops the source to 102 % and 120 % of the limit's demand and runs 1.2 ms, at six corners (planned, ``skims:review:held_overload``).
+     - ``overload_held`` bench, 50 Ohm and 10 mH held 800 us at 1.2 and 2.0 times the demand, with ``internal_held_ripple_pct`` (5 %) and ``internal_held_mean_low_ma`` and ``internal_held_mean_high_ma`` (the limit rows' window) at their three worst corners (built). In ``make overload`` the 1.2 times case runs as a sawtooth of 19.0 % (ff_cold) to 24.4 % (ss_hot) over the last 300 us, with its mean at 14.5 mA to 20.2 mA, and the 2.0 times case holds within 0.004 %. The 102 % case with 10 mH is not run. Open in ``signoff/pending``.
    * - 26
      - A 50 Ohm load ramps over 50 us to 102 % of what the limit allows, about 0.06 V to 0.09 V across the switch. The loop oscillates at 0.3 MHz to 0.64 MHz, -5.3 % to +1.5 % at ss_cold, -4.6 % to +1.2 % at ss_hot and -4.2 % to +1.4 % at tt_3v0, because the gate-side plate is stuck below 1.9 V while the gate swings. At 100.5 % and tt_3v0, T never rises and the loop regulates without compensation.
      - medium
      - The transmission gate and the hold of finding 25. The 102 % case then held within 0.2 % to 0.6 % peak to peak at all six corners over the last 60 us of 300 us, also on the final design. The 100.5 % case was not run again. T still rises only once the gate has left VDDG by a threshold, because raising it on the amplifier's pair alone connected the capacitor while the gate sat at VDDG, and the 10 mH step at ff_cold then left its band until 95 us.
-     - A hold bench at 100.5 %, 102 % and 105 % into 50 Ohm, with the current's peak to peak over the last 60 us (planned, ``skims:review:held_overload``).
+     - ``doc/review/hold_50ohm.sp`` (``make review``, tt_3v0, ss_hot and ss_cold, typical res): over the last 60 us of 300 us the current moves 0 % to 1.72 % peak to peak at 100.5 % (ss_cold is worst), 0.29 % to 0.46 % at 102 % and 0.10 % to 0.26 % at 105 %, with its mean at 99.1 % to 99.9 % of the limit.
    * - 27
      - With the load held near 80 % of the limit, L has no hysteresis and sits mid-rail over a window about 1 mA wide, so its inverter draws 31 uA at tt and 40.5 uA at ff_cold from VDDG.
      - low
      - None in this step. A current-starved or long inverter, or hysteresis on L, comes with the quiescent budget.
-     - A quiescent variant with the load at 82 % of the limit at ff_hot (planned, ``skims:review:quiescent_control``).
+     - ``doc/review/quiescent_near_release.sp`` (``make review``, tt, ff_hot and ff_cold, typical res): with the load ramped from 70 % to 95 % of the limit over 500 us, the A to B loop's L inverter peaks at 31.3 uA (tt), 36.5 uA (ff_hot) and 40.5 uA (ff_cold), at 80.7 % to 81.1 % of the limit. Open in ``skims:review:quiescent_control``.
 
 Seventh review: the hold of an active loop
 ------------------------------------------
@@ -261,17 +261,17 @@ The first version of the hold of findings 25 and 26, which read the error amplif
      - The hold reads the error amplifier's N2, but while the Miller branch is closed the comparison node stays within about 5 mV of V(D) whatever the load, so N2 always carries about half the tail and the hold lasts until the current falls below 80 %. With 50 Ohm, 8 V until 40 us, then 88 % of the limit for 60 us and 8 V again, T stayed high at ss_hot, the gate only reached 2.20 V, the capacitor was found at +0.98 V against its preset of -0.26 V, and the second step settled in 24.0 us, against 20 us. Without the hold the same case settled in 4.1 us.
      - high
      - The hold now reads the current itself. A third copy of the sense current, 5 % wider than the comparison copy (MKH), against the comparison device's fingers raises H above about 95 % of the limit, and H replaces N2 in the hold. In the same case, run outside the sign-off on the final schematic, the second step settled in 3.4 us at ss_hot, 2.8 us at tt_3v0, 2.6 us at ss_cold and 3.1 us at ff_hot, and 20 us after the drop the load drew its full 88 % (14.2 mA at ss_hot). The held overloads of findings 25 and 26 behaved as with the first hold. This hold is the reviewer's own proposal and has not yet been given to a fresh reviewer.
-     - A release bench in both directions at six corners: 8 V for 35 us, then 85 %, 88 % and 95 % of the limit for 15 us and 60 us, then 8 V, with T's release and the second settling (planned, ``skims:review:hold_release``).
+     - ``doc/review/hold_release.sp`` (``make review``, A to B at tt_3v0, ss_hot, ss_cold and ff_hot, typical res): after 85 % and 88 % of the limit T is released within 15 us and the second step settles in 2.2 us to 4.0 us. After 95 % T stays high at ss_hot and ff_hot for 60 us, and at ss_cold for 15 us, and the second step settles in 10.6 us to 19.7 us. At tt_3v0 the 95 % case releases and settles in 2.7 us. One direction only, because both loops are the same cell. Open in ``skims:review:hold_release``.
    * - 29
      - After an overload the source is set for 95 % of the limit (17.86 mA with the switch fully on at tt_3v0). The held loop throttles the load for about 200 us, 14.78 mA at 45 us, 16.50 mA at 60 us and 17.36 mA at 100 us, and T is released at 251 us. Without the hold the full current flows by 44 us.
      - medium
      - The hold of finding 28, which lets go below about 95 %. The 95 % case itself sits at the hold's threshold and was not run again.
-     - The release bench of finding 28 with the current 10 us after the drop against its value with the switch fully on (planned, ``skims:review:hold_release``).
+     - ``doc/review/hold_release.sp``: 10 us into a dwell at 95 % the load draws 10.4 % (ss_cold) to 15.1 % (ff_hot) less than with the switch fully on, and 0.18 % less at tt_3v0, where the hold lets go. At 85 % and 88 % it draws 0.08 % to 0.17 % less. Open in ``skims:review:hold_release``.
 
 Eighth review: the hold on a third sense copy
 ---------------------------------------------
 
-The hold of finding 28, which reads the current through MKH, went to a fresh reviewer while the last sign-off run of that change was under way. The reviewer ran transients of the drawn limiter at tt, tt_3v0, ss_cold and ff_hot, A to B only, outside the sign-off, and a 100-copy mismatch run of the copy and sink devices. No deck of these runs is in the repository yet, so each case below stands in ``signoff/pending`` until a bench or review deck repeats it.
+The hold of finding 28, which reads the current through MKH, went to a fresh reviewer while the last sign-off run of that change was under way. The reviewer ran transients of the drawn limiter at tt, tt_3v0, ss_cold and ff_hot, A to B only, outside the sign-off, and a 100-copy mismatch run of the copy and sink devices. The overload benches and the review deck ``hold_spread`` now repeat each case, and each stands in ``signoff/pending`` with the figures of those runs.
 
 .. list-table::
    :header-rows: 1
@@ -286,17 +286,17 @@ The hold of finding 28, which reads the current through MKH, went to a fresh rev
      - With 50 Ohm, after an overload the source is set so that the load draws 97 % to 99 % of the limit. The hold keeps T high while the gate climbs back towards VDDG, and the gate-side plate charges to 3.03 V (tt) and 3.13 V (ff_hot) against its 0.91 V preset. A second 8 V step 570 us later settled in 15.6 us (tt) and 16.3 us (ff_hot), against 2.2 us and 4.0 us from idle. The 10 mH case from that state was not reached.
      - high
      - None yet. The reviewer proposed holding only while the comparison node also sits at its trip level. The loop is designed again in the issue "A loop that holds every overload".
-     - The dwell case of the overload bench (planned, ``skims:review:dwell_preset``).
+     - ``overload_dwell`` bench, 50 Ohm, 500 us at 97 % of the limit, with ``internal_dwell_settle_us`` at ss_hot, ss_cold and ff_hot (built). In ``make overload`` the 8 V step after the dwell settles in 11.2 us (ff_cold) to 29.5 us (ss_hot). Open in ``signoff/pending``.
    * - 31
      - The hold's threshold sits at 96.3 % to 97.2 % of the limit in transients, and a 100-copy mismatch run of the copy and sink devices gave it a sigma of 1.79 %, so a few percent of parts would never hold at the limit.
      - medium
      - None yet. The reviewer proposed four times the area for MK and MKH.
-     - A mismatch run of the hold threshold (planned, ``skims:review:hold_spread``).
+     - ``doc/review/hold_spread.sp`` (``make review``, tt, 100 mismatch copies of MP, MK, MKR, MKH, MD, MCA and MHS in one run, seed 1): the threshold sits at 96.66 % of the limit with a sigma of 1.95 %, from 92.5 % to 101.1 %, and 4 of the 100 copies sit at or above the limit. Seeds 2 and 3 gave 96.17 % and 96.35 % with 1.82 % and 2.02 %. Open in ``skims:review:hold_spread``.
    * - 32
      - A resistive step to a source of about 1.1 V drives the gate too far down through the take-over pull-down, whose stop point is set for a high drain voltage. The current fell to 0.40 mA and settled at 26.7 us at tt, against the 20 us of the settling rows, in a case outside the benches. It is related to finding 22.
      - medium
      - None yet, for the loop redesign.
-     - A low-source step of the overload bench (planned, ``skims:review:low_drain_step``).
+     - ``overload_low_step`` bench, a step into 50 Ohm to the limit times 50 Ohm plus 0.2 V (1.14 V at tt), with ``internal_low_step_settle_us`` and ``internal_low_step_low_pct`` at their three worst corners (built). In ``make overload`` the current falls to -0.002 % (ss_cold) to 1.6 % (ff_hot) of the limit and settles in 12.0 us (ff_cold) to 40.1 us (ss_hot). Open in ``signoff/pending``.
 
 Ninth review: release through SET
 ---------------------------------

@@ -392,3 +392,291 @@ The peak of the resistive step is still 6.3 to 8.9 times the limit, against the 
 When the current falls below 80 % of the limit (four of the comparison unit's fingers against five), the release detector clears T after about 5 us, the time MTS takes to discharge CT, so the loop goes idle and its capacitor is preset again before the next overload. The delay rides out the dip after the peak of a resistive step. Without it, a second 10 mH step 12 us after the source fell back to 0.5 V found the loop half released, rang and drove A to 10.9 V at tt (fifth review, finding 21).
 
 One run of each bench at tt, rerun alone with ``ngspice -b`` from the sign-off run's own decks on an otherwise idle machine, took 19.5 s of wall time for ``step`` (both directions over 126 us each), 17.8 s for ``step_l`` and 104 s for ``loop``, whose four cases each solve two AC sweeps of the extracted power stage. Model loading is included. The whole ``signoff run`` took 9.4 min of wall time and 62 min of CPU on 8 cores.
+
+Loop over the operating space
+-----------------------------
+
+MA does not always regulate in saturation. A load just above its demand leaves a few hundred mV across the switch, and MA then works in triode, where its gm falls and its output resistance drops to a few tens of Ohm. The sizing therefore predicts the loop at three drain-source voltages of MA, each at the corner's own predicted limit: 0.2 V (deep triode), 0.35 V (near the knee) and 7 V (saturation, where the step benches regulate). Each point is taken into 50 Ohm and into 50 Ohm with 10 mH. The source that puts a point's VDS across MA is the limit times 50 Ohm, plus VDS, plus the sensed drop. ``python -m skims size`` writes the figures into ``design/limiter.json`` under each corner's ``loop_space`` and prints one line for each corner and point.
+
+The loop gain at MA's gate is the product of the three parts below. It is evaluated on 200 points a decade from 1 Hz to 1 GHz, and the crossover and margin are taken at the crossing with the least margin, interpolated between points as the ``loop`` bench does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Part
+     - Small-signal model
+   * - Plant
+     - gm / (1 + gds (50 Ohm + rs + sL)), with gm and gds of MA's N fingers from the tables at the point, and rs the sensed drop over the limit. With 10 mH the load's pole sits at (1 / gds + 50 Ohm + rs) / (2 pi L). Into 50 Ohm there is no load pole, and the file leaves the figure out.
+   * - Sense chain
+     - AB's gm, its output conductance and the poles of its diode and pfet mirror nodes, driving the gates of MP and its three copies. MP's gm feeds the sensed node, whose resistance is N + 1 times rs and whose capacitance is AB's input. The closed sense loop copies 1 / ((N + 1) k) of the load current into C.
+   * - Controller
+     - E's gm (four times its pair's), output conductance and internal poles. CC from the kit's MiM density in series with the compensation branch. At C, the output conductance of MCA and MK and E's input capacitance. At the gate, E's output conductance and MA's Cgg, plus its Cgd times the plant's gain from gate to drain.
+
+Two of these parts come from a run at each corner and not from the tables. The tables hold the body at the source, but MZ and MW sit at V(D), about 1.2 V above their body at COM. The compensation branch (MZ, MW and the transmission gate at the point's gate voltage) therefore measures 1.5 to 2.2 times the resistance that ``zero_resistance`` gives the zero, 116.7 kOhm against 70.9 kOhm at tt and 7 V. The proportional gain K of the table under "Dynamics" is then 2.0 at tt, not 1.21. Its bound of 1.8 was set from loop bench runs on the same reading, so the choice of the zero stands, but K is not the loop's own gain. The tables' cgg also leaves out the overlap capacitance, which is most of a 0.5 um gate's. In an AC run one finger of MA at 7 V and tt has 11.3 fF of Cgg, against 6.5 fF in the tables, and 2.3 fF of Cgd (4.2 fF at 0.35 V). The gain from gate to drain is about 5 into 50 Ohm, so MA loads E with 2.3 pF at 7 V and tt. GA of the schematic's loop deck at tt drew 2.35 pF at 100 kHz in an AC run with an ammeter at the gate, outside the sign-off. The run (``loop_parts_CORNER`` under ``build/sizing/runs``) holds each device at its bias and is part of ``python -m skims size``.
+
+The tables give the sizing's figures from ``design/limiter.json``.
+
+.. list-table:: VDS 0.2 V
+   :header-rows: 1
+
+   * - Corner
+     - Gain (mA/V)
+     - 50 Ohm crossover (kHz)
+     - 50 Ohm margin (deg)
+     - 10 mH load pole (kHz)
+     - 10 mH crossover (kHz)
+     - 10 mH margin (deg)
+   * - tt
+     - 9.5
+     - 12.0
+     - 98.6
+     - 1.09
+     - 3.51
+     - 19.8
+   * - tt_3v0
+     - 9.5
+     - 12.3
+     - 103.5
+     - 1.09
+     - 3.52
+     - 21.3
+   * - ss_hot
+     - 5.9
+     - 6.86
+     - 103.4
+     - 1.12
+     - 2.62
+     - 28.4
+   * - ss_cold
+     - 17.1
+     - 22.2
+     - 115.9
+     - 1.20
+     - 4.72
+     - 20.5
+   * - ff_hot
+     - 4.6
+     - 6.39
+     - 95.0
+     - 1.03
+     - 2.46
+     - 24.7
+   * - ff_cold
+     - 13.4
+     - 19.0
+     - 96.9
+     - 1.07
+     - 4.42
+     - 15.3
+
+.. list-table:: VDS 0.35 V
+   :header-rows: 1
+
+   * - Corner
+     - Gain (mA/V)
+     - 50 Ohm crossover (kHz)
+     - 50 Ohm margin (deg)
+     - 10 mH load pole (kHz)
+     - 10 mH crossover (kHz)
+     - 10 mH margin (deg)
+   * - tt
+     - 31.4
+     - 49.8
+     - 118.5
+     - 1.67
+     - 8.02
+     - 17.5
+   * - tt_3v0
+     - 31.4
+     - 85.7
+     - 134.9
+     - 1.68
+     - 8.07
+     - 20.7
+   * - ss_hot
+     - 20.6
+     - 50.6
+     - 140.4
+     - 1.64
+     - 6.11
+     - 27.0
+   * - ss_cold
+     - 44.5
+     - 284.9
+     - 112.8
+     - 2.06
+     - 10.2
+     - 24.3
+   * - ff_hot
+     - 17.4
+     - 26.6
+     - 109.1
+     - 1.35
+     - 5.67
+     - 17.8
+   * - ff_cold
+     - 42.0
+     - 68.7
+     - 111.0
+     - 1.65
+     - 9.77
+     - 13.1
+
+.. list-table:: VDS 7 V
+   :header-rows: 1
+
+   * - Corner
+     - Gain (mA/V)
+     - 50 Ohm crossover (kHz)
+     - 50 Ohm margin (deg)
+     - 10 mH load pole (kHz)
+     - 10 mH crossover (kHz)
+     - 10 mH margin (deg)
+   * - tt
+     - 99.8
+     - 583
+     - 78.8
+     - 2.12
+     - 16.4
+     - 18.4
+   * - tt_3v0
+     - 99.7
+     - 783
+     - 58.1
+     - 2.13
+     - 16.7
+     - 24.5
+   * - ss_hot
+     - 70.4
+     - 692
+     - 52.0
+     - 2.38
+     - 14.5
+     - 34.7
+   * - ss_cold
+     - 123.0
+     - 882
+     - 52.2
+     - 2.28
+     - 18.6
+     - 28.4
+   * - ff_hot
+     - 76.8
+     - 605
+     - 78.5
+     - 1.98
+     - 14.7
+     - 18.6
+   * - ff_cold
+     - 137.3
+     - 639
+     - 84.1
+     - 1.89
+     - 19.1
+     - 12.1
+
+In triode the gain falls to 4.6 mA/V to 17 mA/V at 0.2 V, and into 50 Ohm the loop crosses below the zero, where it behaves as an integrator with 95 to 116 degrees of margin. At 0.35 V and ss_cold the gain (44.5 mA/V) and the branch (172.5 kOhm) lift the proportional gain above one, so the loop crosses at 285 kHz on its flat part. With 10 mH the margin is 12 to 35 degrees at every point, lowest at ff_cold, and the crossover falls with the gain, from 14 kHz to 19 kHz at 7 V to 2.5 kHz to 4.7 kHz at 0.2 V.
+
+The loop bench's triode case
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``loop`` bench has a fifth case, ``t_ab``, A to B into 50 Ohm with 0.35 V across MA. The deck sets its source from the 8 V case's own operating point, the limit times 50 Ohm plus 0.35 V plus V(COM), so that no corner needs a level of its own, and it prints the VDS it reached (``vds_t_ab_v``). The gates start from 1.25 V, near the triode gate at every corner, instead of 0.9 V. Every case now sweeps 1 kHz to 10 MHz at 50 points a decade instead of 1 Hz to 1 GHz. The points that remain are the same, so the four older cases print the same figures as before. Every crossing lies between 14 kHz and 1.02 MHz. In full sweeps of all five cases at the six corners on the schematic, outside the sign-off, the loop gain stayed above 23 from 1 Hz to 1 kHz and below 0.08 from 4 MHz to 1 GHz. Each case crossed unity once at all six corners, before and after the change, with the schematic power stage and with the extracted one.
+
+The figures below come from two runs of this change. The schematic power stage is ``signoff sim signoff/limiter.toml loop --schematic`` (``build/signoff/limiter.sim.loop``). The extracted power stage is the sign-off run's own loop decks (``build/signoff/limiter/spec/loop``) with this change's bench, rerun alone with ``ngspice -b`` outside the sign-off, because the last sign-off run predates the case. The extracted stage's limit is 0.7 % to 1.2 % higher near 0.34 V than at 8 V, so its triode case lands 6 mV to 14 mV below 0.35 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Limit (mA)
+     - Gate (V)
+     - VDS (V)
+     - Crossover (kHz)
+     - Margin (deg)
+   * - tt
+     - 18.73 / 18.94
+     - 1.244 / 1.254
+     - 0.350 / 0.340
+     - 50.5 / 43.3
+     - 118.1 / 116.2
+   * - tt_3v0
+     - 18.67 / 18.86
+     - 1.243 / 1.252
+     - 0.350 / 0.341
+     - 87.7 / 63.3
+     - 134.1 / 132.6
+   * - ss_hot
+     - 16.19 / 16.31
+     - 1.271 / 1.280
+     - 0.350 / 0.344
+     - 51.7 / 37.5
+     - 140.4 / 136.6
+   * - ss_cold
+     - 16.17 / 16.37
+     - 1.270 / 1.276
+     - 0.350 / 0.340
+     - 263 / 256
+     - 111.9 / 116.5
+   * - ff_hot
+     - 22.08 / 22.27
+     - 1.264 / 1.280
+     - 0.350 / 0.342
+     - 26.7 / 22.9
+     - 109.2 / 107.1
+   * - ff_cold
+     - 22.14 / 22.45
+     - 1.220 / 1.230
+     - 0.350 / 0.336
+     - 69.3 / 59.6
+     - 110.2 / 109.2
+
+Each cell gives the schematic power stage first and the extracted one second.
+
+One run of the bench at tt with the extracted power stage, rerun from the sign-off run's deck with ``ngspice -b`` on one core while other work used the machine, took 333 s before the change (four cases from 1 Hz to 1 GHz) and 308 s to 318 s after it (five cases from 1 kHz to 10 MHz). The four cases alone on the narrower sweep took 288 s, so the sweep saves about 45 s (14 %) and the triode case costs 20 s to 30 s. Most of each case's time goes to operating points, because each AC analysis solves its own again. On the schematic power stage the decks of ``signoff sim signoff/limiter.toml loop --schematic``, rerun the same way, took 79 s for the six corners on one core before the change and 93 s after it, because there the operating points and model loading outweigh the sweeps.
+
+Prediction against the loop bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m skims predictions`` holds the bench's triode case to the predicted point within 50 mV of its VDS, and the 8 V case into 50 Ohm (``pm_ab_deg``, ``crossover_ab_khz``, about 7 V across MA) to the 7 V point, at every corner. The crossover must lie within a factor of 1.4 and the margin within 15 degrees, so that a factor of 2 in gain (1.4 to 2 times in crossover) or a missing pole (30 degrees or more) fails. The check reads these figures from the bench's runs beside the values file, and its misses are printed and listed as the check's others are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.35 V crossover, bench over predicted
+     - 0.35 V margin, bench less predicted (deg)
+     - 7 V crossover, bench over predicted
+     - 7 V margin, bench less predicted (deg)
+   * - tt
+     - 1.01 / 0.87
+     - -0.4 / -2.3
+     - 0.99 / 1.12
+     - -5.0 / -11.8
+   * - tt_3v0
+     - 1.02 / 0.74
+     - -0.8 / -2.3
+     - 1.01 / 1.12
+     - -8.9 / -16.9 (miss)
+   * - ss_hot
+     - 1.02 / 0.74
+     - 0.0 / -3.8
+     - 1.08 / 1.16
+     - -14.3 / -21.2 (miss)
+   * - ss_cold
+     - 0.92 / 0.90
+     - -0.9 / +3.7
+     - 1.00 / 1.15
+     - -9.5 / -21.8 (miss)
+   * - ff_hot
+     - 1.00 / 0.86
+     - +0.1 / -2.0
+     - 0.99 / 1.07
+     - -3.9 / -7.9
+   * - ff_cold
+     - 1.01 / 0.87
+     - -0.8 / -1.8
+     - 0.88 / 1.02
+     - +0.4 / -4.4
+
+Against the schematic power stage every comparison holds. Against the extracted stage, which the sign-off runs, the margin at 7 V misses by 16.9 degrees at tt_3v0, 21.2 degrees at ss_hot and 21.8 degrees at ss_cold. The ``make test`` run of this change printed the same figures in ``python -m skims predictions``, and the three misses stand in ``signoff/pending`` under ``skims:predictions``. The model holds no extraction, and the extracted stage raises the crossover at 7 V by 7 % to 15 % and lowers the margin by 4 to 12 degrees. The rest of the gap at 7 V, up to 14 degrees on the schematic, is phase near 1 MHz that the model leaves out. In AC runs of the schematic's loop decks at 7 V with an ammeter in MK's drain, outside the sign-off, the sense chain lagged 2 to 12 degrees more than the model between 0.5 MHz and 1 MHz. The controller's transimpedance, as far as those runs separate it, stayed within 4 degrees of the model up to 0.7 MHz and fell 5 to 12 degrees behind it at 1 MHz. Where that phase comes from was not traced. With 10 mH the model agrees with the schematic stage within 3 % in crossover and 1 degree in margin at every corner, and the check does not compare it.

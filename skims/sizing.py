@@ -111,6 +111,19 @@ SETTLE_BAND = 0.05
 # 2 us of the 20 us row are left for take-over and the tail of the zero
 SETTLE_BUDGET_US = 18.0
 
+# Loop over the operating space: the regulating device's drain-source voltage
+# at the corner's own limit, from deep triode to saturation, each into 50 Ohm
+# and into 50 Ohm with 10 mH. The model is evaluated on LOOP_HERTZ.
+LOOP_POINTS_V = {"triode": 0.2, "knee": 0.35, "saturation": 7.0}
+LOOP_LOADS_H = {"resistive": 0.0, "inductive": LOAD_INDUCTANCE_H}
+LOOP_HERTZ = np.logspace(0, 9, 1801)
+# The tables hold the body at the source and their cgg leaves out the overlap
+# capacitance, which is most of a 0.5 um gate's. The compensation's series
+# resistance (the zero's nfet sits about 1.2 V above its body) and the
+# regulating gate's capacitances therefore come from a run at each corner.
+LOOP_STEP_V = 0.01
+LOOP_PROBE_HZ = 1e6
+
 # The zero is an nfet in triode with its gate at VDDG, because a res_xhigh_po
 # there let the operating point settle on a spurious root near 1e15 V. Its
 # resistance is read from the tables and interpolated in length.
@@ -267,9 +280,29 @@ class Device:
         self.gds = RegularGridInterpolator((vgs, vds), gds)
         gates = vgs[vgs >= tables.VDS_MIN]
         self.diagonal = (gates, self.current(np.column_stack([gates, gates])))
+        self.cgg = None
 
     def id(self, vgs, vds):
         return float(self.current([[vgs, vds]])[0])
+
+    def capacitance(self, vgs, vds):
+        """Cgg per um, read only where a capacitance is needed."""
+        if self.cgg is None:
+            try:
+                _, _, values = tables.grid(self.table, self.model, self.corner, self.l_um, table_width(self.w_um), "cgg")
+            except (KeyError, ValueError) as error:
+                raise SizingError(f"tables: no cgg of {self.model} at {self.corner}, L = {self.l_um:g} um "
+                                  f"({error})") from None
+            self.cgg = RegularGridInterpolator((self.vgs, self.vds), values)
+        value = float(self.cgg([[vgs, vds]])[0])
+        if not math.isfinite(value) or value <= 0:
+            raise SizingError(f"tables: cgg of {self.model} at {self.corner}, L = {self.l_um:g} um is {value!r} "
+                              f"at VGS = {vgs:.3g} V, VDS = {vds:.3g} V")
+        return value
+
+    def small_signal(self, vgs, vds):
+        """gm and gds per um."""
+        return float(self.gm([[vgs, vds]])[0]), float(self.gds([[vgs, vds]])[0])
 
     def gm_over_id(self, vgs, vds):
         return float(self.gm([[vgs, vds]])[0]) / self.id(vgs, vds)
@@ -356,6 +389,7 @@ class Context:
     window: tuple
     quiescent_ua: float = 100.0
     cache: dict = dataclasses.field(default_factory=dict)
+    loop_parts: dict = dataclasses.field(default_factory=dict)
 
     def corner(self, name):
         return ngspice.find_corner(self.corners, name)
@@ -570,6 +604,245 @@ def choose_zero(context, sizes, ratio, points):
         raise SizingError(f"zero at {name}: even {ZERO_LENGTHS_UM[0]:g} um gives a proportional gain of "
                           f"{value:.2f}, over {PROPORTIONAL_GAIN_MAX}")
     return chosen
+
+
+# Loop over the operating space
+
+@dataclasses.dataclass
+class LoopTerms:
+    """Small-signal terms of one loop at one point, in S, Ohm, F, H and rad/s."""
+    # the regulating device and its load
+    gm: float
+    gds: float
+    sense_ohm: float
+    load_ohm: float
+    inductance: float
+    gate_f: float
+    miller_f: float
+    # the error amplifier, the compensation and the comparison node
+    amp_gm: float
+    amp_gds: float
+    amp_poles: tuple
+    branch_ohm: float
+    compensation_f: float
+    node_s: float
+    node_f: float
+    # the sense amplifier, its pass device and the sensed node
+    sense_gm: float
+    sense_gds: float
+    sense_poles: tuple
+    pass_gm: float
+    pass_gate_f: float
+    sensed_ohm: float
+    sensed_f: float
+    ratio: float
+
+
+def amplifier_transconductance(s, gm, poles):
+    """The symmetric OTA's output current per input volt: half the signal passes its diode node only,
+    the other half its diode node and its pfet mirror."""
+    diode, mirror = (1 / (1 + s / pole) for pole in poles)
+    return gm * diode * (1 + mirror) / 2
+
+
+def loop_gain(hertz, terms):
+    """Loop gain at the regulating gate: the plant's gate-to-load-current gain, the sense chain's copy of
+    that current into the comparison node, and the controller's transimpedance from that node to the gate."""
+    s = 2j * np.pi * np.asarray(hertz, dtype=float)
+    load = terms.load_ohm + terms.sense_ohm + s * terms.inductance
+    plant = terms.gm / (1 + terms.gds * load)
+
+    # the gate sees the drain through Cgd, which the plant's own gain multiplies
+    gate = terms.amp_gds + s * (terms.gate_f + terms.miller_f * plant * load)
+    node = terms.node_s + s * terms.node_f
+    branch = 1 / (terms.branch_ohm + 1 / (s * terms.compensation_f))
+    amp = amplifier_transconductance(s, terms.amp_gm, terms.amp_poles)
+    controller = (amp - branch) / (node * gate + (node + gate + amp) * branch)
+
+    sense_amp = amplifier_transconductance(s, terms.sense_gm, terms.sense_poles)
+    sense_loop = (sense_amp / (terms.sense_gds + s * terms.pass_gate_f) * terms.pass_gm
+                  * terms.sensed_ohm / (1 + s * terms.sensed_ohm * terms.sensed_f))
+    sense = sense_loop / (1 + sense_loop)
+    return controller * plant * sense / terms.ratio
+
+
+def worst_crossing(hertz, gain):
+    """(crossings, phase margin in deg, crossover in Hz) of the unity-gain crossing with the least margin,
+    interpolated between grid points as the loop bench does."""
+    hertz = np.asarray(hertz, dtype=float)
+    decibels = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if not (np.all(np.isfinite(decibels)) and np.all(np.isfinite(phase))):
+        raise SizingError("loop: the loop gain is not a number on the whole grid")
+    crossed = np.flatnonzero((decibels[:-1] > 0) != (decibels[1:] > 0))
+    if not len(crossed):
+        raise SizingError(f"loop: the loop gain never crosses unity between {hertz[0]:g} Hz and {hertz[-1]:g} Hz")
+    fraction = decibels[crossed] / (decibels[crossed] - decibels[crossed + 1])
+    margins = 180 - np.abs(phase[crossed] + fraction * (phase[crossed + 1] - phase[crossed]))
+    crossovers = hertz[crossed] * (hertz[crossed + 1] / hertz[crossed]) ** fraction
+    worst = int(np.argmin(margins))
+    return len(crossed), float(margins[worst]), float(crossovers[worst])
+
+
+def loop_bias(context, corner, point):
+    """The regulating device's (VGS, VDS) at each point, at the corner's own limit."""
+    stage = context.stage
+    device = nfet(context.tables, corner.name, stage.length_um, stage.finger_width_um)
+    density = point.limit_ma * 1e-3 / (stage.main_fingers * stage.finger_width_um)
+    return {name: (device.gate(density, drain), drain) for name, drain in LOOP_POINTS_V.items()}
+
+
+def loop_parts_run(context, corner, sizes, point):
+    """The compensation's series resistance and the regulating finger's capacitances, from ngspice."""
+    stage = context.stage
+    finger = {"w_um": stage.finger_width_um, "l_um": stage.length_um, "fingers": 1}
+    source = point.comparison_gate_v
+
+    # MW and MZ in series from C to Z, with C at V(D) and the step across both
+    elements = [limiter.nfet("MW", "C", "VDDG", "W", sizes["preset_switch"]),
+                limiter.nfet("MZ", "Z", "VDDG", "W", sizes["zero_resistor"])]
+    lines = ["vsupply VDDG 0 {vdd}", "vcom COM 0 0", f"vc C 0 {source:.6g}", f"vz Z C {LOOP_STEP_V:g}"]
+    resistances = ["branch_ohm"]
+    operating = [f"let branch_ohm = {LOOP_STEP_V:g} / -i(vz)"]
+    capacitances, alternating = [], []
+    for name, (gate, drain) in loop_bias(context, corner, point).items():
+        # the transmission gate from G to the capacitor, G at this point's gate voltage
+        elements += [limiter.nfet(f"MS_{name}", f"G_{name}", "VDDG", f"K_{name}", sizes["preset_switch"]),
+                     limiter.pfet(f"MSP_{name}", f"K_{name}", "COM", f"G_{name}", sizes["inverter_pfet"])]
+        lines += [f"vg_{name} G_{name} 0 {gate:.6g}", f"vk_{name} K_{name} G_{name} {LOOP_STEP_V:g}"]
+        resistances.append(f"switch_{name}_ohm")
+        operating.append(f"let switch_{name}_ohm = {LOOP_STEP_V:g} / -i(vk_{name})")
+
+        # one finger with its gate driven, and one with its drain driven
+        elements += [limiter.nfet(f"MA_{name}", f"D_{name}", f"A_{name}", "COM", finger),
+                     limiter.nfet(f"MB_{name}", f"E_{name}", f"B_{name}", "COM", finger)]
+        lines += [f"va_{name} A_{name} 0 dc {gate:.6g} ac 1", f"vd_{name} D_{name} 0 dc {drain:.6g}",
+                  f"vb_{name} B_{name} 0 dc {gate:.6g}", f"ve_{name} E_{name} 0 dc {drain:.6g} ac 1"]
+        capacitances += [f"gate_{name}_f", f"miller_{name}_f"]
+        alternating += [f"let gate_{name}_f = -imag(i(va_{name})) / (2 * pi * {LOOP_PROBE_HZ:g})",
+                        f"let miller_{name}_f = imag(i(vb_{name})) / (2 * pi * {LOOP_PROBE_HZ:g})"]
+
+    body = "\n".join([*lines, *(limiter.spice_line(element) for element in elements), ".control",
+                      "op", *operating, "print " + " ".join(resistances),
+                      f"ac lin 1 {LOOP_PROBE_HZ:g} {LOOP_PROBE_HZ:g}", *alternating, "print " + " ".join(capacitances),
+                      ".endc"])
+    return ngspice.Run(f"loop_parts_{corner.name}", ngspice.deck("loop parts", corner, body),
+                       values=(*resistances, *capacitances))
+
+
+def measure_loop_parts(context, sizes, ratio, root="build/sizing", jobs=None):
+    """Each corner's loop parts from ngspice, in Ohm and F for one finger of the regulating device."""
+    points = {corner.name: operating_point(context, corner, sizes, ratio, sizes["rset"]["l_um"])
+              for corner in context.corners}
+    runs = [loop_parts_run(context, corner, sizes, points[corner.name]) for corner in context.corners]
+    results = ngspice.simulate_all(runs, Path(root) / "runs", jobs=jobs)
+    parts = {}
+    for corner, result in zip(context.corners, results):
+        for name, value in result.values.items():
+            if not value > 0:
+                raise SizingError(f"loop parts at {corner.name}: {name} = {value:g}, which must be positive")
+        parts[corner.name] = result.values
+    return parts
+
+
+def amplifier_terms(context, corner, amp, output_v):
+    """gm, output conductance, diode and mirror poles and input capacitance of a symmetric OTA."""
+    side = 0.5 * bias_current(context, corner) * amp["tail_fingers"]
+    ratio = amp["output_fingers"]
+    inputs, load, mirror = amp["input"], amp["load"], amp["mirror"]
+    input_device = pfet(context.tables, corner.name, inputs["l_um"], inputs["w_um"])
+    load_device = nfet(context.tables, corner.name, load["l_um"], load["w_um"])
+    mirror_device = pfet(context.tables, corner.name, mirror["l_um"], mirror["w_um"])
+
+    input_gate = input_device.gate(side / inputs["w_um"], INPUT_VDS_V)
+    load_gate = load_device.diode(side / load["w_um"])
+    mirror_gate = mirror_device.diode(ratio * side / mirror["w_um"])
+    gm_input, _ = input_device.small_signal(input_gate, INPUT_VDS_V)
+    gm_load, _ = load_device.small_signal(load_gate, load_gate)
+    gm_mirror, _ = mirror_device.small_signal(mirror_gate, mirror_gate)
+    _, gds_down = load_device.small_signal(load_gate, output_v)
+    _, gds_up = mirror_device.small_signal(mirror_gate, corner.vdd - output_v)
+
+    # the diode node drives its own gate and the output mirror's; the pfet node two equal gates
+    diode_f = (1 + ratio) * load["w_um"] * load_device.capacitance(load_gate, load_gate)
+    mirror_f = 2 * mirror["w_um"] * mirror_device.capacitance(mirror_gate, mirror_gate)
+    return {"gm": ratio * gm_input * inputs["w_um"],
+            "gds": ratio * gds_down * load["w_um"] + gds_up * mirror["w_um"],
+            "poles": (gm_load * load["w_um"] / diode_f, gm_mirror * mirror["w_um"] / mirror_f),
+            "input_f": inputs["w_um"] * input_device.capacitance(input_gate, INPUT_VDS_V)}
+
+
+def loop_point_terms(context, corner, sizes, ratio, point, name, inductance):
+    """The loop's small-signal terms at one point and load, from the tables, the sizes and the loop parts."""
+    if corner.name not in context.loop_parts:
+        raise SizingError(f"loop at {corner.name}: no loop parts were measured")
+    parts = context.loop_parts[corner.name]
+    stage = context.stage
+    vdd = corner.vdd
+    current = point.limit_ma * 1e-3
+    gate, drain = loop_bias(context, corner, point)[name]
+
+    regulating = nfet(context.tables, corner.name, stage.length_um, stage.finger_width_um)
+    width = stage.main_fingers * stage.finger_width_um
+    gm, gds = regulating.small_signal(gate, drain)
+    error_amp = amplifier_terms(context, corner, sizes["error_amp"], gate)
+
+    # sense path: AB drives the pass device's and the copies' gates, and holds XB at COM
+    passing, copying = sizes["sense_pass"], sizes["sense_copy"]
+    pass_device = pfet(context.tables, corner.name, passing["l_um"], passing["w_um"])
+    pass_width = passing["fingers"] * passing["w_um"]
+    pass_gate = pass_device.gate(current / (ratio["n"] + 1) / pass_width, vdd)
+    pass_gm, _ = pass_device.small_signal(pass_gate, vdd)
+    copies = (2 * copying["w_um"] + sizes["hold_copy"]["w_um"]) * copying.get("fingers", 1)
+    comparison_v = point.comparison_gate_v
+    pass_gate_f = (pass_width * pass_device.capacitance(pass_gate, vdd)
+                   + copies * pass_device.capacitance(pass_gate, vdd - comparison_v))
+    sense_amp = amplifier_terms(context, corner, sizes["sense_amp"], vdd - pass_gate)
+
+    # comparison node: MCA and the copy MK, with the error amplifier's input
+    comparison = sizes["comparison"]
+    comparison_device = nfet(context.tables, corner.name, comparison["l_um"], comparison["w_um"])
+    _, gds_comparison = comparison_device.small_signal(comparison_v, comparison_v)
+    _, gds_copy = pass_device.small_signal(pass_gate, vdd - comparison_v)
+
+    return LoopTerms(
+        gm=gm * width, gds=gds * width, sense_ohm=point.sensed_drop_v / current, load_ohm=STEP_LOAD_OHM,
+        inductance=inductance, gate_f=stage.main_fingers * parts[f"gate_{name}_f"],
+        miller_f=stage.main_fingers * parts[f"miller_{name}_f"],
+        amp_gm=error_amp["gm"], amp_gds=error_amp["gds"], amp_poles=error_amp["poles"],
+        branch_ohm=parts["branch_ohm"] + parts[f"switch_{name}_ohm"],
+        compensation_f=miller_capacitance(sizes, corner),
+        node_s=gds_comparison * comparison["w_um"] * comparison["copy_fingers"] + gds_copy * copying["w_um"],
+        node_f=error_amp["input_f"],
+        sense_gm=sense_amp["gm"], sense_gds=sense_amp["gds"], sense_poles=sense_amp["poles"],
+        pass_gm=pass_gm * pass_width, pass_gate_f=pass_gate_f,
+        sensed_ohm=point.sensed_drop_v * (ratio["n"] + 1) / current, sensed_f=sense_amp["input_f"],
+        ratio=(ratio["n"] + 1) * ratio["k"])
+
+
+def loop_space(context, corner, sizes, ratio, point):
+    """Gain, load pole, crossover and phase margin at each point, into 50 Ohm and with 10 mH. Into 50 Ohm
+    the load has no pole, and none is written."""
+    current = point.limit_ma * 1e-3
+    found = {}
+    for name, drain in LOOP_POINTS_V.items():
+        terms = {load: loop_point_terms(context, corner, sizes, ratio, point, name, inductance)
+                 for load, inductance in LOOP_LOADS_H.items()}
+        resistive = terms["resistive"]
+        series = resistive.load_ohm + resistive.sense_ohm
+        entry = {"vds_v": drain, "source_v": current * STEP_LOAD_OHM + drain + point.sensed_drop_v,
+                 "gate_v": loop_bias(context, corner, point)[name][0],
+                 "gain_ma_per_v": 1e3 * resistive.gm / (1 + resistive.gds * series),
+                 "branch_kohm": resistive.branch_ohm / 1e3, "gate_pf": resistive.gate_f * 1e12,
+                 "miller_pf": resistive.miller_f * 1e12}
+        for load, found_terms in terms.items():
+            crossings, margin, crossover = worst_crossing(LOOP_HERTZ, loop_gain(LOOP_HERTZ, found_terms))
+            entry[load] = {"crossings": crossings, "crossover_khz": crossover / 1e3, "pm_deg": margin}
+            if found_terms.inductance:
+                pole = (1 / found_terms.gds + series) / (2 * math.pi * found_terms.inductance)
+                entry[load] = {"load_pole_hz": pole, **entry[load]}
+        found[name] = entry
+    return found
 
 
 def preset_error(context, corner, width, limit_a):
@@ -1054,6 +1327,7 @@ def predict(context, sizes, ratio):
             "quiescent_ua": 1e6 * sum(quiescent.values()),
             "quiescent_terms_ua": {name: 1e6 * value for name, value in quiescent.items()},
             "set_release": release,
+            "loop_space": loop_space(context, corner, sizes, ratio, point),
         }
         if corner.name == MISMATCH_CORNER:
             entry["quiescent_samples"] = quiescent_samples(context, corner, sizes, quiescent)
@@ -1124,6 +1398,7 @@ def build(limits=ngspice.LIMITS, stage_path="design/power_stage.json", tables_ro
     context = Context(corners, Tables(tables_root), load_fit(fit_path), resistor_lines(corners, root, jobs),
                       kit_resistor_mismatch(), stage, window, row_bound(limits, QUIESCENT_ROW, "max"))
     sizes, ratio = size(context)
+    context.loop_parts = measure_loop_parts(context, sizes, ratio, root, jobs)
     predictions = predict(context, sizes, ratio)
     check(context, predictions)
     return {
@@ -1157,4 +1432,13 @@ def summary(design):
                      f"copy {point['terms']['copy_vsd_pct']:+.2f} %, mirror {point['terms']['mirror_vsd_pct']:+.2f} %, "
                      f"Ron {point['ron_ohm']:.2f} ohm, Iq {point['quiescent_ua']:.1f} uA, "
                      f"release {point['set_release']['release_v']:.2f} V")
+    lines.append("  loop at the limit, by VDS of the regulating device: gate-to-current gain; crossover and margin "
+                 "into 50 ohm; load pole, crossover and margin with 10 mH")
+    for name, entry in design["predictions"].items():
+        for point in entry["ab"]["loop_space"].values():
+            resistive, inductive = point["resistive"], point["inductive"]
+            lines.append(f"  {name:8s} {point['vds_v']:4.2f} V  {point['gain_ma_per_v']:5.1f} mA/V; "
+                         f"{resistive['crossover_khz']:6.1f} kHz {resistive['pm_deg']:5.1f} deg; "
+                         f"{inductive['load_pole_hz'] / 1e3:4.2f} kHz, {inductive['crossover_khz']:5.1f} kHz "
+                         f"{inductive['pm_deg']:5.1f} deg")
     return lines

@@ -68,6 +68,39 @@ def test_breaks_join_each_gate_to_its_regulator():
             assert re.search(rf"^IBREAK_\w+ COM {gate} DC 0 AC 0$", deck, re.MULTILINE)
 
 
+# the figures the bench prints, on linear stand-ins for its cells
+
+CASES_PRINTED = ("ab", "ba", "l_ab", "l_ba", "t_ab")
+PRINTED = (*(f"{kind}_{case}{unit}" for case in CASES_PRINTED
+             for kind, unit in (("op", "_ma"), ("gate", "_v"), ("crossings", ""), ("pm", "_deg"), ("crossover", "_khz"))),
+           "vds_t_ab_v")
+
+
+def stand_in_run(tmp_path):
+    title, body = BENCH.read_text().split("\n", 1)
+    deck = f"{title}\n.param vdd=3.3\n{(CASES / 'loop_stand_in.sp').read_text()}{body}"
+    return ngspice.simulate(ngspice.Run("loop_stand_in", deck, values=PRINTED), tmp_path).values
+
+
+def test_printed_names():
+    # the control section runs these cases, and every sign-off row of the bench reads a printed figure
+    deck = BENCH.read_text()
+    assert tuple(re.search(r"^set cases = \( (.*) \)$", deck, re.MULTILINE)[1].split()) == CASES_PRINTED
+    rows = re.findall(r'^figure = "loop\.(\w+)"$', (ROOT / "signoff" / "limiter.toml").read_text(), re.MULTILINE)
+    assert rows and set(rows) <= set(PRINTED)
+
+
+def test_triode_case_source(tmp_path):
+    # The triode case's source is the 8 V case's limit times 50 Ohm, 0.35 V and that case's drop. The
+    # stand-in's limit falls by 0.03 mA from 7 V to 0.35 V across it, so that case lands 1.3 mV high.
+    values = stand_in_run(tmp_path)
+    assert values["op_ab_ma"] == pytest.approx(1e3 * (5 + 7.0e-3) / 251, rel=1e-3)
+    assert values["op_t_ab_ma"] == pytest.approx(1e3 * (5 + 0.35e-3) / 251, rel=1e-3)
+    assert values["vds_t_ab_v"] == pytest.approx(0.35 + 50 * 6.65e-3 / 251, abs=2e-4)
+    assert values["gate_t_ab_v"] > values["gate_ab_v"]
+    assert values["op_ba_ma"] == pytest.approx(values["op_ab_ma"], rel=1e-6)
+
+
 # the bench's own measurement on ideal loops
 
 def measurement():

@@ -1,8 +1,10 @@
+import copy
 import dataclasses
 import math
 import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from skims import sizing
@@ -396,3 +398,143 @@ def test_release_choice(built, monkeypatch):
     with pytest.raises(sizing.SizingError, match="set_release: no detector width"):
         sizing.choose_set_release(context, sizes, points)
     assert hysteresis > 0.04
+
+
+# loop over the operating space
+
+def ideal_loop(**values):
+    """A loop whose controller is exactly R + 1/(sC), with an exact sense chain and no gate or node
+    capacitance; values replace any term."""
+    terms = dict(gm=0.1, gds=0.0, sense_ohm=0.0, load_ohm=50.0, inductance=0.0, gate_f=0.0, miller_f=0.0,
+                 amp_gm=1e6, amp_gds=0.0, amp_poles=(math.inf, math.inf), branch_ohm=6000.0,
+                 compensation_f=1 / (2 * math.pi * 6000.0 * 10e3), node_s=0.0, node_f=0.0,
+                 sense_gm=1.0, sense_gds=1e-9, sense_poles=(math.inf, math.inf), pass_gm=1.0, pass_gate_f=0.0,
+                 sensed_ohm=1.0, sensed_f=0.0, ratio=1000.0)
+    terms.update(values)
+    return sizing.LoopTerms(**terms)
+
+
+def closed_form(gain, zero, pole):
+    """Crossover in Hz and margin in deg of T = K (1 + wz/s) / (1 + s/wp). |T| = 1 where w^2 = x solves
+    x^2 / wp^2 + (1 - K^2) x - K^2 wz^2 = 0, and the phase there is atan(w/wz) - 90 deg - atan(w/wp)."""
+    x = pole ** 2 / 2 * (-(1 - gain ** 2) + math.sqrt((1 - gain ** 2) ** 2 + 4 * gain ** 2 * zero ** 2 / pole ** 2))
+    omega = math.sqrt(x)
+    phase = math.degrees(math.atan(omega / zero)) - 90 - math.degrees(math.atan(omega / pole))
+    return omega / (2 * math.pi), 180 - abs(phase)
+
+
+def modelled(terms):
+    crossings, margin, crossover = sizing.worst_crossing(sizing.LOOP_HERTZ, sizing.loop_gain(sizing.LOOP_HERTZ, terms))
+    assert crossings == 1
+    return crossover, margin
+
+
+def test_loop_model_resistive():
+    # 100 mA/V into 6 kOhm over a ratio of 1000 is K = 0.6 above a 10 kHz zero. |T| = K sqrt(1 + (fz/f)^2)
+    # is 1 at f = 0.75 fz = 7.5 kHz, where the phase is -atan(4/3) and the margin 180 - 53.13 = 126.87 deg.
+    crossover, margin = modelled(ideal_loop())
+    assert crossover == pytest.approx(7.5e3, rel=0.01)
+    assert margin == pytest.approx(126.87, rel=0.01)
+
+
+def test_loop_model_inductive():
+    # ro = 50 Ohm with 50 Ohm and 10 mH puts the load pole at 100 Ohm / 10 mH = 1e4 rad/s, and gm = 200 mS
+    # keeps 100 mA/V below it: 2.96 kHz and 44.7 deg
+    crossover, margin = modelled(ideal_loop(gm=0.2, gds=1 / 50.0, inductance=10e-3))
+    expected_crossover, expected_margin = closed_form(0.6, 2 * math.pi * 10e3, 1e4)
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+    assert margin == pytest.approx(expected_margin, rel=0.01)
+    assert 2.9e3 < crossover < 3.0e3 and 44 < margin < 46
+
+
+def test_loop_model_sense_chain():
+    # The sense loop's gain is gm / gds times the pass device's gm times the sensed node's resistance,
+    # 1 x 1 S x 99 Ohm = 99, over a 1 kHz pole at its gate, so it copies 99 / 100 of the current with a
+    # pole at 100 kHz. K = 0.594 above the 10 kHz zero.
+    terms = ideal_loop(sense_gm=1e-6, sense_gds=1e-6, pass_gate_f=1e-6 / (2 * math.pi * 1e3), pass_gm=1.0,
+                       sensed_ohm=99.0)
+    crossover, margin = modelled(terms)
+    expected_crossover, expected_margin = closed_form(0.594, 2 * math.pi * 10e3, 2 * math.pi * 100e3)
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+    assert margin == pytest.approx(expected_margin, rel=0.01)
+    assert modelled(ideal_loop())[1] - margin > 3
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_worst_crossing(low_first):
+    # two crossings at 6 dB steps, margins 180 - 110 = 70 deg and 180 - 160 = 20 deg, in both orders
+    hertz = np.array([1e3, 2e3, 4e3, 8e3, 16e3])
+    decibels = np.array([6.0, -6.0, 6.0, -6.0, -12.0])
+    phases = [-100.0, -120.0, -150.0, -170.0, -175.0] if low_first else [-150.0, -170.0, -100.0, -120.0, -125.0]
+    gain = 10 ** (decibels / 20) * np.exp(1j * np.radians(phases))
+    crossings, margin, crossover = sizing.worst_crossing(hertz, gain)
+    assert crossings == 3
+    assert margin == pytest.approx(20.0)
+    assert crossover == pytest.approx(math.sqrt(4e3 * 8e3) if low_first else math.sqrt(1e3 * 2e3))
+
+
+def test_worst_crossing_none():
+    hertz = np.logspace(0, 3, 10)
+    with pytest.raises(sizing.SizingError, match="never crosses unity"):
+        sizing.worst_crossing(hertz, np.full(10, 0.5 + 0j))
+    with pytest.raises(sizing.SizingError, match="not a number"):
+        sizing.worst_crossing(hertz, np.full(10, np.nan + 0j))
+
+
+def test_predicted_loop_space(built):
+    # the source puts the point's VDS across the regulating device at the limit, and the 10 mH load's pole
+    # is the resistance in series with it over 2 pi L
+    context, sizes, ratio = built.context, built.sizes, built.ratio
+    for corner in context.corners:
+        point = sizing.operating_point(context, corner, sizes, ratio, sizes["rset"]["l_um"])
+        space = built.predictions[corner.name]["ab"]["loop_space"]
+        assert list(space) == list(sizing.LOOP_POINTS_V)
+        for name, entry in space.items():
+            assert entry["source_v"] == pytest.approx(point.limit_ma * 0.05 + entry["vds_v"] + point.sensed_drop_v)
+            assert "load_pole_hz" not in entry["resistive"]
+            terms = sizing.loop_point_terms(context, corner, sizes, ratio, point, name, 10e-3)
+            resistance = 1 / terms.gds + 50.0 + point.sensed_drop_v / (point.limit_ma * 1e-3)
+            assert entry["inductive"]["load_pole_hz"] == pytest.approx(resistance / (2 * math.pi * 10e-3))
+        assert space["triode"]["gain_ma_per_v"] < space["knee"]["gain_ma_per_v"] < space["saturation"]["gain_ma_per_v"]
+
+
+@pytest.mark.parametrize("broken", ["missing", "nan"])
+def test_loop_without_capacitance(built, broken):
+    # a table without cgg, or with cgg that is not a number, fails the loop and names the quantity
+    context, sizes, ratio = built.context, built.sizes, built.ratio
+    corner = context.corner(sizing.NOMINAL_CORNER)
+    point = sizing.operating_point(context, corner, sizes, ratio, sizes["rset"]["l_um"])
+    frames = {}
+    for model, frame in context.tables.frames.items():
+        part = frame[frame.corner == corner.name]
+        frames[model] = part.drop(columns="cgg") if broken == "missing" else part.assign(cgg=np.nan)
+    tables = copy.copy(context.tables)
+    tables.frames, tables.cache = frames, {}
+    context = dataclasses.replace(context, tables=tables, cache={})
+    with pytest.raises(sizing.SizingError, match="cgg"):
+        sizing.loop_space(context, corner, sizes, ratio, point)
+
+
+def test_loop_parts(built, monkeypatch):
+    context, sizes, ratio = built.context, built.sizes, built.ratio
+    corner = context.corner(sizing.NOMINAL_CORNER)
+    point = sizing.operating_point(context, corner, sizes, ratio, sizes["rset"]["l_um"])
+
+    # the zero's nfet sits above its body, so its resistance exceeds the tables' figure
+    parts = context.loop_parts[corner.name]
+    zero = sizing.zero_resistance(context, corner, sizes["zero_resistor"]["l_um"], point.comparison_gate_v)
+    assert parts["branch_ohm"] > 1.2 * zero
+    assert parts["miller_saturation_f"] < parts["miller_knee_f"] < parts["miller_triode_f"]
+
+    # a corner without its parts fails
+    missing = dataclasses.replace(context, loop_parts={})
+    with pytest.raises(sizing.SizingError, match=f"loop at {corner.name}: no loop parts"):
+        sizing.loop_space(missing, corner, sizes, ratio, point)
+
+    # a run that gives a part that is not positive fails
+    def simulate_all(runs, root, jobs=None):
+        return [types.SimpleNamespace(values={**parts, "switch_knee_ohm": -1.0}) for _ in runs]
+
+    monkeypatch.setattr(sizing.ngspice, "simulate_all", simulate_all)
+    with pytest.raises(sizing.SizingError, match="switch_knee_ohm = -1, which must be positive"):
+        sizing.measure_loop_parts(context, sizes, ratio)

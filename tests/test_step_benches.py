@@ -19,7 +19,7 @@ TOTAL_OHM = LOAD_OHM + SWITCH_OHM
 FIGURES = {
     "step": ("limit_ab_ma", "i20_ab_ma", "peak_ab_ma", "peak_ab_ratio", "settle_ab_us", "dip_ab_mv",
              "low_ab_ma", "limit_ba_ma", "i20_ba_ma", "peak_ba_ma", "peak_ba_ratio", "settle_ba_us",
-             "dip_ba_mv", "low_ba_ma", "dip_mv", "peak_v", "ga_above_mv"),
+             "dip_ba_mv", "low_ba_ma", "dip_mv", "crest_dip_mv", "peak_v", "ga_above_mv"),
     "step_l": ("limit_ab_ma", "i20_ab_ma", "i60_ab_ma", "settle_ab_us",
                "limit_ba_ma", "i20_ba_ma", "i60_ba_ma", "settle_ba_us", "peak_v"),
 }
@@ -84,6 +84,15 @@ def test_undershoot_and_gate_excursion(tmp_path):
     assert values["low_ab_ma"] == pytest.approx(1000 * (HIGH_V - 5e-3 * SWITCH_OHM) / TOTAL_OHM, rel=1e-3)
     assert values["low_ba_ma"] == pytest.approx(1000 * (HIGH_V - 2e-3 * SWITCH_OHM) / TOTAL_OHM, rel=1e-3)
     assert values["ga_above_mv"] == pytest.approx(150, rel=1e-3)
+
+
+# dips below COM
+# The deeper dip of the crest is in the A to B run and the deeper later dip in
+# the B to A run, so each worst is taken across the runs in its own order.
+def test_dips_after_25_us_and_at_the_crest(tmp_path):
+    names = ("dip_ab_mv", "dip_ba_mv", "dip_mv", "crest_dip_mv")
+    values = run_bench("step", "step_dips.sp", names, tmp_path)
+    assert values == pytest.approx({"dip_ab_mv": 100, "dip_ba_mv": 150, "dip_mv": 150, "crest_dip_mv": 300}, rel=1e-3)
 
 
 # garbled runs

@@ -23,7 +23,7 @@ decks=(set_release uvlo_polarity settle_ceiling quiescent_terms quiescent_terms_
        release_step_l released_junction set_glitch near_release_3v0 ea_mirror step_50ohm step_10mh
        step_10mh_before loop_margin loop_margin_before loop_margin_high setting_ramp
        setting_dc_sweep return_high_setting return_high_setting_before low_setting_step low_setting quiescent_branches
-       ea_split_sample3 ea_split_sample3_before)
+       ea_split_sample3 ea_split_sample3_before preset_restore hold_release quiescent_near_release hold_50ohm hold_spread)
 declare -A corners=(
   [set_release]="tt ss_cold ff_hot"
   [uvlo_polarity]="tt ss_cold ff_hot"
@@ -55,6 +55,11 @@ declare -A corners=(
   [quiescent_branches]="ff_hot"
   [ea_split_sample3]="tt_3v0"
   [ea_split_sample3_before]="tt_3v0"
+  [hold_spread]="tt"
+  [preset_restore]="tt tt_3v0 ss_hot ss_cold ff_hot ff_cold"
+  [hold_release]="tt_3v0 ss_hot ss_cold ff_hot"
+  [quiescent_near_release]="tt ff_hot ff_cold"
+  [hold_50ohm]="tt_3v0 ss_hot ss_cold"
 )
 declare -A names=(
   [set_release]="ratio_w10l1 rset_w10l1_v md_w10l1_v ratio_w4l4 rset_w4l4_v md_w4l4_v demand_5ohm_ma"
@@ -87,6 +92,11 @@ declare -A names=(
   [quiescent_branches]="iq_ua sum_ua bias_ua sense_amps_ua reference_amp_ua ea_eb_ua reference_ua preset_ua clamps_ua sense_offset_ua release_ua followers_ua"
   [ea_split_sample3]="limit_ab_ma i20_ab_ma settle_ab_us"
   [ea_split_sample3_before]="limit_ab_ma i20_ab_ma settle_ab_us"
+  [hold_spread]="trip_v hold_mean_pct hold_sigma_pct hold_low_pct hold_high_pct copies_above_limit hold_margin_sigma"
+  [preset_restore]="t_fall_us dr_idle_v dr_low_v same_ma same_settle_us other_ma other_settle_us"
+  [hold_release]="limit_ma ron_ohm held_85_15_pct released_85_15 settle_85_15_us held_85_60_pct released_85_60 settle_85_60_us held_88_15_pct released_88_15 settle_88_15_us held_88_60_pct released_88_60 settle_88_60_us held_95_15_pct released_95_15 settle_95_15_us held_95_60_pct released_95_60 settle_95_60_us"
+  [quiescent_near_release]="limit_ma ron_ohm inverter_peak_ua peak_pct draw_at_peak_ua draw_low_ua"
+  [hold_50ohm]="limit_ma ron_ohm ripple_1005_pct mean_1005_pct ripple_1020_pct mean_1020_pct ripple_1050_pct mean_1050_pct"
 )
 
 # decks named on the command line, or every deck

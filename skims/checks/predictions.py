@@ -1,4 +1,4 @@
-"""The sizing's predicted limits and sigma against the sign-off's simulated values."""
+"""The sizing's predicted limits, sigma and loop against the sign-off's simulated values."""
 import csv
 import json
 import math
@@ -6,6 +6,8 @@ import re
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
+
+from skims import ngspice
 
 DIRECTIONS = {"ab": "A to B", "ba": "B to A", "both": "both"}
 LIMIT_ROWS = {"ab": "limit_ab_ma", "ba": "limit_ba_ma"}
@@ -31,6 +33,23 @@ QUIESCENT_BOUND_PCT = 10.0
 # later netlists win where a row and place hold more than one
 NETLISTS = ("schematic", "layout", "extracted")
 
+# The loop bench prints figures that no row holds, so they are read from its
+# runs, which signoff writes beside the values file (loop/CORNER/run.log).
+# Its triode case is compared with the predicted point nearest its own VDS, and
+# its 8 V case with the saturation point. The extracted power stage's limit is
+# about 1 % higher at 0.35 V than at 8 V, which leaves the triode case about
+# 10 mV below 0.35 V. A factor of 2 in gain moves the crossover by 1.4 to 2
+# times and a missing pole moves the margin by 30 deg or more.
+LOOP_FOLDER = "loop"
+LOOP_LOG = "run.log"
+LOOP_CASES = {"triode": "t_ab", "saturation": "ab"}
+LOOP_SATURATION_POINT = "saturation"
+LOOP_VDS_FIGURE = "vds_t_ab_v"
+LOOP_VDS_MATCH_V = 0.05
+CROSSOVER_FACTOR = 1.4
+MARGIN_BOUND_DEG = 15.0
+LOOP_NETLIST = "loop bench"
+
 PENDING_KEY = "skims:predictions"
 
 
@@ -51,17 +70,48 @@ class Comparison:
     direction: str
     predicted: float
     measured: float
-    bound_pct: float
+    bound: float
     netlist: str
     unit: str = "mA"
+    rule: str = "pct"
 
     @property
-    def difference_pct(self):
-        return (self.measured / self.predicted - 1.0) * 100.0
+    def difference(self):
+        """Measured against predicted: in % of it, as a ratio to it, or in the unit."""
+        if self.rule == "pct":
+            return (self.measured / self.predicted - 1.0) * 100.0
+        if self.rule == "factor":
+            return self.measured / self.predicted
+        return self.measured - self.predicted
+
+    @property
+    def severity(self):
+        """The difference over its bound, 1 at the bound."""
+        if self.rule == "factor":
+            if self.difference <= 0.0:
+                return math.inf
+            return abs(math.log(self.difference)) / math.log(self.bound)
+        return abs(self.difference) / self.bound
 
     @property
     def passed(self):
-        return abs(self.difference_pct) <= self.bound_pct
+        return self.severity <= 1.0
+
+    @property
+    def difference_text(self):
+        if self.rule == "pct":
+            return f"{self.difference:+.2f} %"
+        if self.rule == "factor":
+            return f"x{self.difference:.3f}"
+        return f"{self.difference:+.1f} {self.unit}"
+
+    @property
+    def bound_text(self):
+        if self.rule == "pct":
+            return f"{self.bound:g} %"
+        if self.rule == "factor":
+            return f"x{self.bound:g}"
+        return f"{self.bound:g} {self.unit}"
 
 
 def read_text(path):
@@ -100,6 +150,9 @@ def load_design(path):
                 key: positive(point.get(key), f"{path}: predictions.{corner}.{direction}.{key}")
                 for key in ("limit_ma", "sigma_pct", "ron_ohm", "quiescent_ua")}
 
+    for corner, entry in predictions.items():
+        design[corner]["ab"]["loop_space"] = load_loop_space(entry["ab"], f"{path}: predictions.{corner}.ab.loop_space")
+
     for corner in (*STRICT_CORNERS, SIGMA_CORNER):
         if corner not in design:
             raise PredictionsError(f"{path}: no prediction at {corner}")
@@ -108,6 +161,53 @@ def load_design(path):
     design[SIGMA_CORNER]["ab"]["quiescent_worst_ua"] = positive(
         worst, f"{path}: predictions.{SIGMA_CORNER}.ab.quiescent_samples.worst_ua")
     return design
+
+
+def finite(text, where):
+    try:
+        number = float(text)
+    except (TypeError, ValueError):
+        raise PredictionsError(f"{where}: cannot read {text!r} as a number") from None
+    if not math.isfinite(number):
+        raise PredictionsError(f"{where}: {text!r} is not a finite number")
+    return number
+
+
+def load_loop_space(point, where):
+    """Each predicted point's VDS, with its crossover and phase margin into 50 Ohm."""
+    space = point.get("loop_space")
+    if not isinstance(space, dict) or LOOP_SATURATION_POINT not in space:
+        raise PredictionsError(f"{where}: no {LOOP_SATURATION_POINT} point")
+    found = {}
+    for name, entry in space.items():
+        resistive = entry.get("resistive") if isinstance(entry, dict) else None
+        if not isinstance(resistive, dict):
+            raise PredictionsError(f"{where}.{name}: no resistive figures")
+        found[name] = {"vds_v": positive(entry.get("vds_v"), f"{where}.{name}.vds_v"),
+                       "crossover_khz": positive(resistive.get("crossover_khz"), f"{where}.{name}.resistive.crossover_khz"),
+                       "pm_deg": finite(resistive.get("pm_deg"), f"{where}.{name}.resistive.pm_deg")}
+    return found
+
+
+def load_loop_runs(folder, corners):
+    """The loop bench's figures at each corner, from its run logs."""
+    figures = {}
+    for corner in corners:
+        log = Path(folder) / corner / LOOP_LOG
+        text = read_text(log)
+        failures = ngspice.errors(text)
+        if failures:
+            raise PredictionsError(f"{log}: ngspice reported an error ({failures[0]})")
+        names = [LOOP_VDS_FIGURE] + [f"{kind}_{case}_{unit}" for case in LOOP_CASES.values()
+                                     for kind, unit in (("pm", "deg"), ("crossover", "khz"))]
+        try:
+            figures[corner] = ngspice.read_values(text, names, source=str(log))
+        except ngspice.SimulationError as error:
+            raise PredictionsError(str(error)) from None
+        for case in LOOP_CASES.values():
+            if figures[corner][f"crossover_{case}_khz"] < 0.0:
+                raise PredictionsError(f"{log}: crossover_{case}_khz is negative")
+    return figures
 
 
 def load_values(path):
@@ -189,6 +289,27 @@ def compare(design, values, path):
     comparisons.append(Comparison("quiescent, worst", SIGMA_CORNER, "both",
                                   design[SIGMA_CORNER]["ab"]["quiescent_worst_ua"], max(numbers),
                                   QUIESCENT_BOUND_PCT, netlist, "uA"))
+
+    folder = Path(path).parent / LOOP_FOLDER
+    runs = load_loop_runs(folder, design)
+    for corner, entry in design.items():
+        measured = runs[corner]
+        space = entry["ab"]["loop_space"]
+        triode = [name for name, point in space.items()
+                  if abs(point["vds_v"] - measured[LOOP_VDS_FIGURE]) <= LOOP_VDS_MATCH_V]
+        if len(triode) != 1:
+            raise PredictionsError(f"{folder / corner / LOOP_LOG}: the triode case sits at "
+                                   f"{measured[LOOP_VDS_FIGURE]:.3f} V, and {len(triode) or 'no'} predicted points "
+                                   f"lie within {LOOP_VDS_MATCH_V * 1e3:g} mV of it")
+        for case, name in ((LOOP_CASES["triode"], triode[0]), (LOOP_CASES["saturation"], LOOP_SATURATION_POINT)):
+            point = space[name]
+            label = f"{point['vds_v']:g} V"
+            comparisons.append(Comparison(f"crossover, {label}", corner, "ab", point["crossover_khz"],
+                                          measured[f"crossover_{case}_khz"], CROSSOVER_FACTOR, LOOP_NETLIST,
+                                          "kHz", "factor"))
+            comparisons.append(Comparison(f"margin, {label}", corner, "ab", point["pm_deg"],
+                                          measured[f"pm_{case}_deg"], MARGIN_BOUND_DEG, LOOP_NETLIST, "deg",
+                                          "difference"))
     return comparisons
 
 
@@ -197,26 +318,28 @@ def pending(path):
 
 
 def worst(comparisons):
-    return max(comparisons, key=lambda comparison: abs(comparison.difference_pct) / comparison.bound_pct)
+    return max(comparisons, key=lambda comparison: comparison.severity)
 
 
 def report(comparisons, listed, pending_path):
-    lines = [f"{'quantity':20s} {'corner':8s} {'direction':9s} {'predicted':>10s} {'measured':>10s} "
-             f"{'diff':>8s} {'bound':>6s}  {'netlist':10s} verdict"]
+    lines = [f"{'quantity':20s} {'corner':8s} {'direction':9s} {'predicted':>13s} {'measured':>13s} "
+             f"{'diff':>10s} {'bound':>6s}  {'netlist':10s} verdict"]
     for comparison in comparisons:
         lines.append(f"{comparison.quantity:20s} {comparison.where:8s} {DIRECTIONS[comparison.direction]:9s} "
-                     f"{comparison.predicted:7.4f} {comparison.unit:3s}{comparison.measured:8.4f} {comparison.unit:3s}"
-                     f"{comparison.difference_pct:+6.2f} % {comparison.bound_pct:4g} %  {comparison.netlist:10s} "
+                     f"{comparison.predicted:9.4f} {comparison.unit:3s} {comparison.measured:9.4f} {comparison.unit:3s} "
+                     f"{comparison.difference_text:>10s} {comparison.bound_text:>6s}  {comparison.netlist:10s} "
                      f"{'PASS' if comparison.passed else 'MISS'}")
     lines.append("")
     lines.append(f"diff is measured against predicted. The predicted sigma is sigma_pct / 100 times the mean "
                  f"of the samples at {SIGMA_CORNER}, and the B-to-A sigma is computed here from the "
                  f"{SAMPLE_ROWS['ba']} samples (ddof 1). The worst quiescent current is the highest "
-                 f"{QUIESCENT_SAMPLE_ROW} sample against the sizing's {QUIESCENT_SAMPLE_ROW} prediction.")
+                 f"{QUIESCENT_SAMPLE_ROW} sample against the sizing's {QUIESCENT_SAMPLE_ROW} prediction. The loop "
+                 f"rows compare the loop bench's triode and 8 V cases into 50 ohm with the predicted points at "
+                 f"their VDS, the crossover as a ratio and the margin as a difference.")
 
     largest = worst(comparisons)
     lines.append(f"worst: {largest.quantity} at {largest.where} {DIRECTIONS[largest.direction]}, "
-                 f"{largest.difference_pct:+.2f} % against {largest.bound_pct:g} %")
+                 f"{largest.difference_text} against {largest.bound_text}")
 
     misses = sum(not comparison.passed for comparison in comparisons)
     if not misses:
