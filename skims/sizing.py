@@ -417,13 +417,19 @@ def solve_bias_current(context, corner):
     return 0.5 * (low + high)
 
 
-def amplifier_offset(context, corner, amp):
-    """Input-referred sigma of the symmetric OTA's offset: its pair and its three mirror pairs."""
+def amplifier_devices(context, corner, amp):
+    """The symmetric OTA's current in each side and its input, load and mirror devices from the tables."""
     side = 0.5 * bias_current(context, corner) * amp["tail_fingers"]
     inputs, load, mirror = amp["input"], amp["load"], amp["mirror"]
-    input_device = pfet(context.tables, corner.name, inputs["l_um"], inputs["w_um"])
-    load_device = nfet(context.tables, corner.name, load["l_um"], load["w_um"])
-    mirror_device = pfet(context.tables, corner.name, mirror["l_um"], mirror["w_um"])
+    return side, (pfet(context.tables, corner.name, inputs["l_um"], inputs["w_um"]),
+                  nfet(context.tables, corner.name, load["l_um"], load["w_um"]),
+                  pfet(context.tables, corner.name, mirror["l_um"], mirror["w_um"]))
+
+
+def amplifier_offset(context, corner, amp):
+    """Input-referred sigma of the symmetric OTA's offset: its pair and its three mirror pairs."""
+    side, (input_device, load_device, mirror_device) = amplifier_devices(context, corner, amp)
+    inputs, load, mirror = amp["input"], amp["load"], amp["mirror"]
 
     input_gate = input_device.gate(side / inputs["w_um"], INPUT_VDS_V)
     load_gate = load_device.diode(side / load["w_um"])
@@ -445,12 +451,9 @@ def amplifier_offset(context, corner, amp):
 
 def amplifier_systematic(context, corner, amp, output_v):
     """V(INP) - V(INN) at balance, from the unequal drain voltages of the OTA's three mirrors."""
-    side = 0.5 * bias_current(context, corner) * amp["tail_fingers"]
+    side, (input_device, load_device, mirror_device) = amplifier_devices(context, corner, amp)
     ratio = amp["output_fingers"]
     inputs, load, mirror = amp["input"], amp["load"], amp["mirror"]
-    input_device = pfet(context.tables, corner.name, inputs["l_um"], inputs["w_um"])
-    load_device = nfet(context.tables, corner.name, load["l_um"], load["w_um"])
-    mirror_device = pfet(context.tables, corner.name, mirror["l_um"], mirror["w_um"])
 
     load_density = side / load["w_um"]
     load_gate = load_device.diode(load_density)
@@ -747,12 +750,9 @@ def measure_loop_parts(context, sizes, ratio, root="build/sizing", jobs=None):
 
 def amplifier_terms(context, corner, amp, output_v):
     """gm, output conductance, diode and mirror poles and input capacitance of a symmetric OTA."""
-    side = 0.5 * bias_current(context, corner) * amp["tail_fingers"]
+    side, (input_device, load_device, mirror_device) = amplifier_devices(context, corner, amp)
     ratio = amp["output_fingers"]
     inputs, load, mirror = amp["input"], amp["load"], amp["mirror"]
-    input_device = pfet(context.tables, corner.name, inputs["l_um"], inputs["w_um"])
-    load_device = nfet(context.tables, corner.name, load["l_um"], load["w_um"])
-    mirror_device = pfet(context.tables, corner.name, mirror["l_um"], mirror["w_um"])
 
     input_gate = input_device.gate(side / inputs["w_um"], INPUT_VDS_V)
     load_gate = load_device.diode(side / load["w_um"])

@@ -1,4 +1,3 @@
-import json
 import math
 import re
 from pathlib import Path
@@ -6,12 +5,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from skims import limiter, ngspice
+from skims import ngspice
+from deck_cells import bench_instances, limiter_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "benches" / "loop.sp"
-DESIGN = ROOT / "design" / "limiter.json"
 
 # the regulator whose gate each break sits behind, and the net on its side
 BROKEN = {"RA": "RA_G", "RB": "RB_G"}
@@ -21,21 +20,6 @@ LEFT_OUT = {"REL"}
 
 
 # wiring
-
-def limiter_cell():
-    sizes = json.loads(DESIGN.read_text())["sizes"]
-    return next(cell for cell in limiter.cells(sizes) if cell.name == "limiter")
-
-
-def bench_instances():
-    deck = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", BENCH.read_text())
-    instances = {}
-    for line in deck.splitlines():
-        words = line.split()
-        if words and words[0][0] in "Xx":
-            instances[words[0][1:].upper()] = (words[-1], tuple(word.upper() for word in words[1:-1]))
-    return instances
-
 
 def test_bench_wires_the_limiters_cells():
     cell = limiter_cell()
@@ -47,7 +31,7 @@ def test_bench_wires_the_limiters_cells():
         if element.name in BROKEN:
             nets[element.pins.index("G")] = BROKEN[element.name]
         expected[element.name.upper()] = (element.symbol, tuple(nets))
-    assert bench_instances() == expected
+    assert bench_instances(BENCH) == expected
 
 
 def test_left_out_cells_are_the_release_detector():

@@ -1,4 +1,3 @@
-import json
 import math
 import re
 from pathlib import Path
@@ -8,12 +7,12 @@ import pytest
 from scipy import signal
 from scipy.optimize import brentq
 
-from skims import limiter, ngspice
+from skims import ngspice
+from deck_cells import bench_instances, limiter_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "benches" / "sense.sp"
-DESIGN = ROOT / "design" / "limiter.json"
 FIGURES = ("sense_ratio", "sense_ratio_7x", "sense_lag_100k_deg", "sense_lag_300k_deg", "sense_report_us")
 
 # the stand-ins' sense finger and copy
@@ -49,21 +48,6 @@ def tau_for_report(target_us):
 
 # wiring
 
-def limiter_cell():
-    sizes = json.loads(DESIGN.read_text())["sizes"]
-    return next(cell for cell in limiter.cells(sizes) if cell.name == "limiter")
-
-
-def bench_instances():
-    deck = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", BENCH.read_text())
-    instances = {}
-    for line in deck.splitlines():
-        words = line.split()
-        if words and words[0][0] in "Xx":
-            instances[words[0][1:].upper()] = (words[-1], tuple(word.upper() for word in words[1:-1]))
-    return instances
-
-
 def test_bench_wires_the_a_to_b_sense_path_as_the_limiter_does():
     kept = {"STAGE", "BIAS", "AB", "PB"}
     expected = {}
@@ -72,7 +56,7 @@ def test_bench_wires_the_a_to_b_sense_path_as_the_limiter_does():
             nets = ["VDDG" if net in ("GA", "GB") else net for net in element.nets]
             expected[element.name] = (element.symbol, tuple(nets))
     assert set(expected) == kept
-    assert bench_instances() == expected
+    assert bench_instances(BENCH) == expected
 
 
 # lag and report time of a first-order chain
