@@ -353,3 +353,23 @@ Release thresholds, the release against the linear range, SET tied to VDDG durin
 Findings 33 to 36, 38 and 39 have no fix in this step, and each stands in ``signoff/pending`` under ``skims:review:``. Finding 37 is settled by withdrawing the split. Finding 38 is the case that the sweep bench found at the same time (``skims:review:low_setting``).
 
 Nothing in the specification was eased.
+
+Figures of the schematic
+------------------------
+
+Numbers 40 to 43 are taken by "Design review of the plan", section "Review of the replica loop", for a loop that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - Figures of the schematic's limit, quiescent, 10 mH and Ron prediction hold only with res_xhigh_po flat and the schematic power stage. Low settings can leave the switch fully on.
+     - medium
+     - The documents say so.
+     - No deck yet.

@@ -105,7 +105,7 @@ The knee and the release are given as fractions of each corner's own VDDG. The r
 
 Our knee comes much earlier as a fraction of the supply. VSET, the saturation voltage of MR and the VSG of the pfet diode must all fit below VDDG, and at ss_cold and 3.0 V the pfet diode alone needs about 1.4 V. The design review placed the end of the linear range near 1.43 V at ss_cold, about 0.48 of VDDG, which is why the nominal setting is 0.80 V and not 1.00 V. The sweep bench puts it at 1.33 V there, above the 1.23 V that 25 mA needs.
 
-Below about 0.33 V of SET our limit leaves its line at five corners (up to 17.4 mA at 0.16 V and tt, where the line gives 3.8 mA), because each idle loop clamps its comparison node at a fixed level that lies above V(D) once Iref is small. The source describes its own curve as perfectly linear up to about 4.3 V. This stands open in ``signoff/pending`` (``skims:review:low_setting``), and it is why our ``linearity_pct`` reads 5.6 % to 97 % at five corners and 0.04 % at ss_hot.
+Below about 0.33 V of SET our limit leaves its line at five corners (up to 17.4 mA at 0.16 V and tt, where the line gives 3.8 mA), and at ss_cold and ff_cold the switch can be fully on with no limit, because each idle loop clamps its comparison node at a fixed level that lies above V(D) once Iref is small. The source describes its own curve as perfectly linear up to about 4.3 V. This stands open in ``signoff/pending`` (``skims:review:low_setting``), and it is why our ``linearity_pct`` reads 5.6 % to 97 % at five corners and 0.04 % at ss_hot.
 
 Load regulation
 ---------------

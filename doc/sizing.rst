@@ -81,7 +81,7 @@ The sized design
 Prediction against simulation
 -----------------------------
 
-The limits below are from ``signoff run signoff/limiter.toml`` on the schematic (``build/signoff/limiter/spec/values.csv``), and the comparison is ``python -m skims predictions``. The design is symmetric, so both directions gave the same figure at every corner.
+The limits below are from ``signoff run signoff/limiter.toml`` on the schematic with res_xhigh_po flat over temperature, as ngspice runs the kit's card (``build/signoff/limiter/spec/values.csv``), and the comparison is ``python -m skims predictions``. The design is symmetric, so both directions gave the same figure at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +203,7 @@ With the switch on and no load current, every current drawn from VDDG is set by 
 
 The worst of 40 samples is the 40/41 quantile of 20,000 draws of both sense amplifiers' offsets (the sizing's offset sigma, 1.24 mV at tt_3v0, about the systematic offset), added to every other term at tt_3v0. The spread of the bias unit itself is left out.
 
-The sign-off run of this change on the schematic (``build/signoff/limiter/spec/values.csv``) against the sizing, with ``python -m skims predictions`` holding each within 10 %:
+The sign-off run of this change on the schematic (``build/signoff/limiter/spec/values.csv``), with res_xhigh_po flat over temperature, as ngspice runs the kit's card, and with the schematic power stage, whose Ron leaves out the drawn stage's metal, against the sizing, with ``python -m skims predictions`` holding each within 10 %:
 
 .. list-table::
    :header-rows: 1
@@ -358,7 +358,7 @@ The table gives the predictions in ``design/limiter.json`` beside the sign-off r
      - 16.56
      - +7
 
-With 10 mH the current enters its band as the load allows and the loop holds it there, so ``settle_l`` follows its prediction within 0.3 us at tt, tt_3v0 and the ff corners. At ss_hot and ss_cold the current overshoots by up to 5 % at take-over, so it enters the band for the last time 7.3 us and 2.6 us later than predicted. Over 40 samples at tt_3v0, ``settle`` ran from 2.16 us to 4.17 us and ``settle_l`` from 10.68 us to 19.82 us. The slowest sample overshot by 5.0 % at take-over and entered the band for the last time at 19.82 us, so the 10 mH row has only 0.2 us of margin over these 40 samples. The highest voltage of A or B was 8.00 V in the resistive step and 8.16 V with 10 mH, against the 10.5 V rating. ``ga_above_mv`` shows the gates at most 132 mV above VDDG (ss_hot), against 0.62 V before the preset.
+With 10 mH the current enters its band as the load allows and the loop holds it there, so ``settle_l`` follows its prediction within 0.3 us at tt, tt_3v0 and the ff corners. At ss_hot and ss_cold the current overshoots by up to 5 % at take-over, so it enters the band for the last time 7.3 us and 2.6 us later than predicted. Over 40 samples at tt_3v0, ``settle`` ran from 2.16 us to 4.17 us and ``settle_l`` from 10.68 us to 19.82 us. The slowest sample overshot by 5.0 % at take-over and entered the band for the last time at 19.82 us, so the 10 mH row has only 0.2 us of margin over these 40 samples. This is on the schematic power stage. With the extracted power stage the overshoot at take-over leaves the band, and the step settles after 20 us at tt. The highest voltage of A or B was 8.00 V in the resistive step and 8.16 V with 10 mH, against the 10.5 V rating. ``ga_above_mv`` shows the gates at most 132 mV above VDDG (ss_hot), against 0.62 V before the preset.
 
 The ``loop`` bench breaks each loop at the gate of the power stage, whose extracted view it uses because the power stage is laid out. The phase margins are below the 45 degrees of the ``internal_pm_*`` rows at several corners, as the table shows. Into 50 Ohm the loop crosses over at 0.7 MHz to 1.1 MHz, where the sense path and the error amplifier add their phase, and with 10 mH it crosses at 14 kHz to 18 kHz with the zero well above. A 6 um zero gave 0.1 degrees into 50 Ohm at ss_cold and 7 degrees with 10 mH at ff_cold, and the 4 um zero trades the one for the other. Both stand open in ``signoff/pending``. The table gives the A to B loop from the ``make test`` run after the power stage's metal was widened (``doc/power_stage.rst``), which moved each margin up by 0.2 to 1.3 degrees, and B to A lies within 0.6 degrees of it. The step benches settle all the same, because the preset leaves the loop little to correct and the ringing stays inside the 5 % band.
 

@@ -8,7 +8,7 @@ The tool is proved on two blocks. The first is a bidirectional switch of two com
 
 The power stage (`power_stage`) is drawn and signed off on its own rows: the pair's on resistance and the sense ratio error after rc extraction, at every corner and over 40 mismatch samples. Its metal and vias are held to the current ratings of the kit's technology LEF (`doc/power_stage.rst`). Its finger sizes come from `design/power_stage.json`, a first cut written by hand. The characterisation layer is built: triode and gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at every corner of the specification, and Pelgrom coefficients fitted to fixed-seed mismatch runs (`doc/tables.rst`).
 
-The limiter is sized and drawn as a schematic (`doc/sizing.rst`). `python -m skims size` chooses the sense ratio, Rset and the matched devices from the tables and writes `design/limiter.json` with its predictions, and the schematic writer draws the control cells and the `limiter` cell around the power stage. Each loop has a Miller R-C from its gate to its comparison node, preset while the loop is idle, a comparison-node clamp, a take-over pull-down and a release detector, and the sizing chooses the compensation from the tables and predicts the settling at each corner. SET tied to VDDG releases the limit through the `set_release` cell, which the sizing places above the end of the reference's linear range at every corner. On the schematic the limit and settling rows of both steps, with 50 Ohm and with 50 Ohm and 10 mH, hold at the six corners and over 40 samples, and so do the on-resistance and quiescent rows (figures in `doc/sizing.rst`). The sizing predicts the quiescent current term by term and Ron at each corner, and `python -m skims predictions` holds both within 10 % of the sign-off run. The `loop` bench measures each loop's phase margin, which is below the 45 degrees of its own rows at several corners, and the `sweep` bench shows that the limit is wrong below about 0.35 V of SET. The sizing also predicts the loop with MA in triode at 0.2 V and 0.35 V and in saturation at 7 V, into 50 Ohm and with 10 mH, and the `loop` bench runs the 0.35 V point as well. The six `overload` benches hold a 10 mH load at 1.2 and 2.0 times its demand, release and repeat an overload, ramp the source into the limit, dwell just below the limit, step to a low source and reverse the source, and the `sense` bench measures the sense chain's lag and its time to report a step. Most of these rows fail on the present loop and stand in `signoff/pending` with their figures, for the loop's redesign. `python -m skims published` sets the published design's arithmetic and limit-against-setting curve beside ours (`doc/published.rst`). The limiter has no layout yet, and the undervoltage lockout is not built. Every row, bench, cell, view and fault of the specification that is still missing stands in `signoff/pending` with its reason.
+The limiter is sized and drawn as a schematic (`doc/sizing.rst`). `python -m skims size` chooses the sense ratio, Rset and the matched devices from the tables and writes `design/limiter.json` with its predictions, and the schematic writer draws the control cells and the `limiter` cell around the power stage. Each loop has a Miller R-C from its gate to its comparison node, preset while the loop is idle, a comparison-node clamp, a take-over pull-down and a release detector, and the sizing chooses the compensation from the tables and predicts the settling at each corner. SET tied to VDDG releases the limit through the `set_release` cell, which the sizing places above the end of the reference's linear range at every corner. On the schematic the limit and settling rows of both steps, with 50 Ohm and with 50 Ohm and 10 mH, hold at the six corners and over 40 samples, and so do the on-resistance and quiescent rows (figures in `doc/sizing.rst`). These runs keep res_xhigh_po flat over temperature, because ngspice drops the coefficient that the kit's card gives it. With that coefficient the limit leaves the window at ff_hot and ss_cold and the quiescent current passes 100 uA at ff_hot, and with the extracted power stage in place of its schematic the 10 mH step settles after 20 us at tt. The sizing predicts the quiescent current term by term and Ron at each corner, and `python -m skims predictions` holds both within 10 % of the schematic's sign-off run. The `loop` bench measures each loop's phase margin, which is below the 45 degrees of its own rows at several corners, and the `sweep` bench shows that the limit is wrong below about 0.35 V of SET, where at the cold corners the switch can be fully on with no limit. The sizing also predicts the loop with MA in triode at 0.2 V and 0.35 V and in saturation at 7 V, into 50 Ohm and with 10 mH, and the `loop` bench runs the 0.35 V point as well. The six `overload` benches hold a 10 mH load at 1.2 and 2.0 times its demand, release and repeat an overload, ramp the source into the limit, dwell just below the limit, step to a low source and reverse the source, and the `sense` bench measures the sense chain's lag and its time to report a step. Most of these rows fail on the present loop and stand in `signoff/pending` with their figures, for the loop's redesign. `python -m skims published` sets the published design's arithmetic and limit-against-setting curve beside ours (`doc/published.rst`). The limiter has no layout yet, and the undervoltage lockout is not built. Every row, bench, cell, view and fault of the specification that is still missing stands in `signoff/pending` with its reason.
 
 ## Tools
 
